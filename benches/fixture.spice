@@ -1,0 +1,33 @@
+* bench surroundings of gazalf: reference, pins, source resistors, load
+
+.include $ROOT/spice/biquad_q1932.spice
+.include $ROOT/spice/biquad_q0707.spice
+.include $ROOT/spice/biquad_q0518.spice
+.include $ROOT/spice/gazalf.spice
+
+.param range=1 code=8 tpins=1n
+.param bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
+.param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
+.param fnom={range > 0.5 ? 500k : 100k}
+.csparam fnom={fnom}
+
+* reference
+Vref vref 0 {vref}
+
+* range and code pins, through 1 k with 1 ns edges
+Vrange range_s 0 DC {range*vdd} PWL(0 0 {tpins} 0 {tpins+1n} {range*vdd})
+Vc3 c3_s 0 DC {bit3*vdd} PWL(0 0 {tpins} 0 {tpins+1n} {bit3*vdd})
+Vc2 c2_s 0 DC {bit2*vdd} PWL(0 0 {tpins} 0 {tpins+1n} {bit2*vdd})
+Vc1 c1_s 0 DC {bit1*vdd} PWL(0 0 {tpins} 0 {tpins+1n} {bit1*vdd})
+Vc0 c0_s 0 DC {bit0*vdd} PWL(0 0 {tpins} 0 {tpins+1n} {bit0*vdd})
+Rrange range_s range_pin 1k
+Rc3 c3_s code3 1k
+Rc2 c2_s code2 1k
+Rc1 c1_s code1 1k
+Rc0 c0_s code0 1k
+
+* source impedance and load
+Rsp sp inp 1k
+Rsn sn inn 1k
+Cloadp outp 0 2p
+Cloadn outn 0 2p

@@ -1,0 +1,128 @@
+# deck writing and ngspice runs for the command testbenches
+
+lappend auto_path [file join [pwd] tcl]
+package require gazalf_meas
+
+namespace eval bench {
+    variable root [pwd]
+    variable dir $::env(SIGNOFF_DIR)
+    variable vdd $::env(SIGNOFF_VDD)
+    variable temp $::env(SIGNOFF_TEMP)
+    variable vref $::env(SIGNOFF_VREF)
+}
+
+proc bench::read_file {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# Corner header with the temperature replaced, so one corner can run at -40, 27 and 85 C.
+proc bench::header {temp} {
+    set text [read_file $::env(SIGNOFF_HEADER)]
+    if {![regsub -line {^\.temp .*$} $text ".temp $temp" text]} {
+        error "bench: the corner header has no .temp line"
+    }
+    return $text
+}
+
+proc bench::fixture {} {
+    variable root
+    return [string map [list {$ROOT} $root] [read_file [file join $root benches fixture.spice]]]
+}
+
+# A deck: header, cells, fixture, the DUT and supply, then the given body.
+proc bench::deck {name temp params body} {
+    variable dir
+    variable vdd
+    variable vref
+    set text "* $name\n[header $temp]\n.include $::env(SIGNOFF_NETLIST)\n[fixture]\n"
+    append text ".param vdd=$vdd vref=$vref\n"
+    dict for {key value} $params {
+        append text ".param $key=$value\n"
+    }
+    append text $body "\n.end\n"
+    set path [file join $dir $name.sp]
+    set f [open $path w]
+    puts $f $text
+    close $f
+    return $path
+}
+
+# One ngspice run; its log must end with the bench_done marker and show no error.
+proc bench::run {name} {
+    variable dir
+    set log [file join $dir $name.log]
+    set status [catch {exec ngspice -b [file join $dir $name.sp] >& $log} message]
+    set text [read_file $log]
+    if {[regexp -line {^(Error|.*[Ff]atal|.*simulation\(s\) aborted|.*Timestep too small|.*doAnalyses:).*$} $text line]} {
+        error "bench: $name: $line"
+    }
+    if {![string match *bench_done* $text]} {
+        error "bench: $name: ngspice did not finish ($message)"
+    }
+}
+
+# Differential gain in dB from a raw file of an AC run with v(outp) and v(outn).
+proc bench::gain_db {rawfile} {
+    variable dir
+    set plot [gazalf::raw_plot [gazalf::raw_read [file join $dir $rawfile]] "AC*"]
+    set freqs {}
+    foreach f [gazalf::vec $plot frequency] {
+        lappend freqs [lindex $f 0]
+    }
+    set gain {}
+    foreach p [gazalf::vec $plot v(outp)] n [gazalf::vec $plot v(outn)] {
+        lappend gain [gazalf::cdb [gazalf::csub $p $n]]
+    }
+    return [list $freqs $gain]
+}
+
+proc bench::fnom {range} {
+    expr {$range ? 500e3 : 100e3}
+}
+
+# Control lines of one AC run of the differential response, written to NAME.raw.
+proc bench::ac_lines {name} {
+    variable dir
+    return "ac dec 25 10 10meg\nwrite [file join $dir $name.raw] v(outp) v(outn)\n"
+}
+
+proc bench::signal_lines {} {
+    return {
+Vdd vdd 0 {vdd}
+Vsp sp 0 DC 1.65 AC 0.5
+Vsn sn 0 DC 1.65 AC -0.5
+Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 vdd 0 gazalf
+}
+}
+
+# Cutoff at every code, one ngspice run; returns the list of 16 cutoffs.
+proc bench::code_sweep {name range temp} {
+    set control ".control\nsave outp outn\n"
+    for {set code 0} {$code < 16} {incr code} {
+        append control "alterparam code=$code\nreset\n" [ac_lines ${name}_c$code]
+    }
+    append control "echo bench_done\n.endc"
+    deck $name $temp [dict create range $range code 8] "[signal_lines]\n$control"
+    return $name
+}
+
+proc bench::sweep_cutoffs {name} {
+    set cutoffs {}
+    for {set code 0} {$code < 16} {incr code} {
+        lassign [gain_db ${name}_c$code.raw] freqs gain
+        lappend cutoffs [gazalf::f3db $freqs $gain]
+    }
+    return $cutoffs
+}
+
+# The trim: the code picked at 27 C in the high range, used in both ranges.
+proc bench::trim_search {} {
+    run [code_sweep search 1 27]
+    set cutoffs [sweep_cutoffs search]
+    set codes {}
+    for {set code 0} {$code < 16} {incr code} {lappend codes $code}
+    return [list [gazalf::trim_pick $codes $cutoffs [fnom 1]] $cutoffs]
+}

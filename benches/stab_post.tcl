@@ -1,0 +1,39 @@
+# stab: phase margin of every loop from the Tian probe runs
+lappend auto_path [file join [pwd] tcl]
+package require gazalf_meas
+
+proc load {name} {
+    set plot [gazalf::raw_plot [gazalf::raw_read [file join $::env(SIGNOFF_DIR) $name.raw]] "AC*"]
+    set freqs [lmap f [gazalf::vec $plot frequency] {lindex $f 0}]
+    list $freqs $plot
+}
+
+proc margin {figure label T freqs} {
+    set result [gazalf::phase_margin $freqs $T]
+    puts [format "%-10s unity gain at %.4g Hz" $label [dict get $result fu]]
+    gazalf::figure $figure [dict get $result pm_deg]
+}
+
+foreach {stage outp outn} {1 o1p o1n 2 o2p o2n 3 outp outn} {
+    lassign [load dm${stage}_v] freqs run1
+    lassign [load dm${stage}_i] - run2
+    set args {}
+    foreach plot [list $run1 $run2] {
+        lappend args [gazalf::vec $plot i(vx${stage}p)] [gazalf::vec $plot i(vx${stage}n)] \
+            [gazalf::vec $plot v($outp)] [gazalf::vec $plot v($outn)]
+    }
+    margin pm_dm_deg biquad$stage [gazalf::tian_loop_gain_dm {*}$args] $freqs
+}
+
+foreach {name loop node figure} {
+    c1 c1 cmo1 pm_cm_deg  c2 c2 cmo2 pm_cm_deg  c3 c3 cmo3 pm_cm_deg
+    b b bias_o pm_bias_deg
+    s0 s servo_o pm_bias_deg  s8 s servo_o pm_bias_deg  s15 s servo_o pm_bias_deg
+    v0 v vi_o pm_bias_deg  v8 v vi_o pm_bias_deg  v15 v vi_o pm_bias_deg
+} {
+    lassign [load ${name}_v] freqs run1
+    lassign [load ${name}_i] - run2
+    set T [gazalf::tian_loop_gain [gazalf::vec $run1 i(vx$loop)] [gazalf::vec $run1 v($node)] \
+        [gazalf::vec $run2 i(vx$loop)] [gazalf::vec $run2 v($node)]]
+    margin $figure $name $T $freqs
+}

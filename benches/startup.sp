@@ -1,0 +1,19 @@
+Gazalf reference start-up after a supply ramp
+.include $ROOT/benches/fixture.spice
+
+.param tpins={ramp}
+.csparam ramp={ramp}
+Vdd vdd 0 PWL(0 0 {ramp} {vdd})
+Vsp sp 0 1.65
+Vsn sn 0 1.65
+Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 vdd 0 gazalf
+
+.control
+save xdut.xcore.vcm
+let tstop = ramp + 200u
+let tstep = tstop / 2000
+tran $&tstep $&tstop 0 $&tstep
+meas tran vcm find v(xdut.xcore.vcm) at=$&tstop
+echo "vcm_v = $&vcm"
+.endc
+.end

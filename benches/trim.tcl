@@ -1,0 +1,48 @@
+# trim: code search at 27 C, then the trimmed cutoff from -40 to 85 C
+source [file join [file dirname [info script]] lib bench.tcl]
+
+set range $env(SIGNOFF_RANGE)
+set fnom [bench::fnom $range]
+
+# search in the high range, once for both ranges
+lassign [bench::trim_search] code search_cutoffs
+
+# every code in this range at 27 C
+if {$range} {
+    set cutoffs $search_cutoffs
+} else {
+    bench::run [bench::code_sweep sweep $range 27]
+    set cutoffs [bench::sweep_cutoffs sweep]
+}
+set steps [gazalf::steps_pct $cutoffs]
+
+# the chosen code at each temperature
+set errors {}
+set gains {}
+foreach temp {-40 27 85} {
+    set name hold_[string map {- m} $temp]
+    set control ".control\nsave outp outn v(xdut.xcore.vcm)\nop\nprint v(xdut.xcore.vcm)\n[bench::ac_lines $name]echo bench_done\n.endc"
+    bench::deck $name $temp [dict create range $range code $code] "[bench::signal_lines]\n$control"
+    bench::run $name
+    lassign [bench::gain_db $name.raw] freqs gain
+    set fc [gazalf::f3db $freqs $gain]
+    lappend errors [expr {100.0 * abs($fc / $fnom - 1.0)}]
+    puts "cutoff at $temp C: $fc Hz"
+    foreach f $freqs g $gain {
+        if {$f >= 10.0 && $f <= $fnom / 2.0} {lappend gains $g}
+    }
+    if {![regexp -line {v\(xdut\.xcore\.vcm\) = (\S+)} [bench::read_file [file join $bench::dir $name.log]] -> vcm]} {
+        error "trim: no vcm in the $temp C run"
+    }
+    gazalf::figure vcm_[string map {- m} $temp]c_v $vcm
+}
+
+gazalf::figure trim_code $code
+gazalf::figure fc_err_pct [lindex [gazalf::worst $errors max] 0]
+gazalf::figure fc_untuned_pct [expr {100.0 * ([lindex $cutoffs 8] / $fnom - 1.0)}]
+gazalf::figure step_min_pct [lindex [gazalf::worst $steps min] 0]
+gazalf::figure step_max_pct [lindex [gazalf::worst $steps max] 0]
+gazalf::figure fc_code0_hz [lindex $cutoffs 0]
+gazalf::figure fc_code15_hz [lindex $cutoffs 15]
+gazalf::figure gain_trim_min_db [lindex [gazalf::worst $gains min] 0]
+gazalf::figure gain_trim_max_db [lindex [gazalf::worst $gains max] 0]
