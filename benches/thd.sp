@@ -13,7 +13,7 @@ save outp outn
 ac lin 1 $&ftone $&ftone
 let gain = mag(v(outp) - v(outn))
 * input scaled so that the output is 0.8 V peak differential
-let amplitude = 0.8 / gain[0]
+let amplitude = 0.8 / gain
 echo "ain_v = $&amplitude"
 alterparam ain = $&amplitude
 reset

@@ -28,7 +28,7 @@ XC2N0 vgn fbp cap_cmim w=66.64u l=66.64u m=1
 XC2N1 vgn fbp cap_cmim w=66.64u l=66.64u m=1
 
 * low-range banks, connected when sel is low
-* C1 bank: two mirrored branches of 35.6 p, ratio 4.269 instead of 4 to cover the off-bank
+* C1 bank: two mirrored branches of 35.6 p, ratio 4.269 instead of 4 to make up for the off-bank
 * parasitics in the high range and the gate resistance in the low range
 XCB1A0 xp b1a biquad_q0518_row s=54.41u
 XCB1A1 xp b1a biquad_q0518_row s=54.41u
@@ -57,7 +57,7 @@ XK2P b2p sel fbn vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 ad=0.68p as=0.68p pd=4.6
 XK2N b2n sel fbp vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * output load: 9 p per side puts the OTA unity-gain frequency below its fold pole
-* and gives both loops 60 deg or more
+* and holds both loops near 60 deg or more
 XCLP0 outp vss cap_cmim w=54.72u l=54.72u m=1
 XCLP1 outp vss cap_cmim w=54.72u l=54.72u m=1
 XCLN0 outn vss cap_cmim w=54.72u l=54.72u m=1

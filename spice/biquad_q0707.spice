@@ -24,7 +24,7 @@ XC2P0 vgp fbn cap_cmim w=63.95u l=63.95u m=1
 XC2N0 vgn fbp cap_cmim w=63.95u l=63.95u m=1
 
 * low-range banks, connected when sel is low
-* C1 bank: two mirrored branches of 31.7 p, ratio 4.239 instead of 4 to cover the off-bank
+* C1 bank: two mirrored branches of 31.7 p, ratio 4.239 instead of 4 to make up for the off-bank
 * parasitics in the high range and the gate resistance in the low range
 XCB1A0 xp b1a biquad_q0707_row s=72.68u
 XCB1B0 xn b1b biquad_q0707_row s=72.68u
@@ -49,7 +49,7 @@ XK2P b2p sel fbn vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 ad=0.68p as=0.68p pd=4.6
 XK2N b2n sel fbp vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * output load: 14 p per side puts the OTA unity-gain frequency below its fold pole
-* and gives both loops 60 deg or more
+* and holds both loops near 60 deg or more
 XCLP0 outp vss cap_cmim w=68.26u l=68.26u m=1
 XCLP1 outp vss cap_cmim w=68.26u l=68.26u m=1
 XCLN0 outn vss cap_cmim w=68.26u l=68.26u m=1

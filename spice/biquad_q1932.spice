@@ -28,7 +28,7 @@ XC2P0 vgp fbn cap_cmim w=69.27u l=69.27u m=1
 XC2N0 vgn fbp cap_cmim w=69.27u l=69.27u m=1
 
 * low-range banks, connected when sel is low
-* C1 bank: two mirrored branches of 349.1 p, ratio 4.285 instead of 4 to cover the off-bank
+* C1 bank: two mirrored branches of 349.1 p, ratio 4.285 instead of 4 to make up for the off-bank
 * parasitics in the high range and the gate resistance in the low range
 XCB1A0 xp b1a biquad_q1932_row s=66.84u
 XCB1A1 xp b1a biquad_q1932_row s=66.84u
@@ -56,7 +56,7 @@ XCB1B9 xn b1b biquad_q1932_row s=66.84u
 XCB1B10 xn b1b biquad_q1932_row s=66.84u
 XCB1B11 xn b1b biquad_q1932_row s=66.84u
 XCB1B12 xn b1b biquad_q1932_row s=66.84u
-* C1 bank gates: about 30 ohm at tt, which keeps the low-range Q loss near 1%
+* C1 bank gates: about 16 ohm at tt, which keeps the low-range Q loss under 1%
 XS1AN b1a sel_b xn vss sg13_hv_nmos w=200u l=0.45u ng=20 m=1 ad=38p as=41p pd=207.6u ps=228.2u
 XS1AP b1a sel xn vdd sg13_hv_pmos w=200u l=0.4u ng=20 m=1 ad=38p as=41p pd=207.6u ps=228.2u
 XS1BN b1b sel_b xp vss sg13_hv_nmos w=200u l=0.45u ng=20 m=1 ad=38p as=41p pd=207.6u ps=228.2u
@@ -77,7 +77,7 @@ XK2P b2p sel fbn vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 ad=0.68p as=0.68p pd=4.6
 XK2N b2n sel fbp vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * output load: 28 p per side puts the OTA unity-gain frequency below its fold pole
-* and gives both loops 60 deg or more
+* and holds both loops near 60 deg or more
 XCLP0 outp vss biquad_q1932_row s=68.26u
 XCLN0 outn vss biquad_q1932_row s=68.26u
 

@@ -14,8 +14,8 @@ C {ipin.sym} -900 -420 0 0 {name=p7 lab=vcm}
 C {iopin.sym} -900 -390 0 0 {name=p8 lab=ib}
 C {iopin.sym} -900 -360 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -900 -330 0 0 {name=p10 lab=vss}
-T {NMOS-input folded cascode, CMFB drives the output sinks through cmo/cmi} -960 -700 0 0 0.30 0.30 {}
-T {bias} -660 -650 0 0 0.30 0.30 {}
+T {NMOS-input folded cascode, CMFB drives the output sinks through cmo/cmi} -960 -860 0 0 0.30 0.30 {}
+T {bias} -660 -780 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 -500 0 0 {name=MB l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.8p as=6.8p pd=20.76u ps=41.36u}
 C {lab_pin.sym} -580 -530 0 1 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -620 -500 0 0 {name=l2 sig_type=std_logic lab=ib}
@@ -58,7 +58,7 @@ C {lab_pin.sym} -620 400 0 0 {name=l26 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} -580 430 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -580 400 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {quarter width keeps the sinks saturated} -660 445 0 0 0.20 0.20 {}
-T {input pair} -360 -650 0 0 0.30 0.30 {}
+T {input pair} -360 -780 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -650 0 0 {name=MXP l=0.45u w=1440u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=273.6p as=282.6p pd=1458u ps=1519u}
 C {lab_pin.sym} -280 -680 0 1 {name=l29 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} -320 -650 0 0 {name=l30 sig_type=std_logic lab=ncin}
@@ -76,7 +76,7 @@ C {lab_pin.sym} -280 -380 0 1 {name=l37 sig_type=std_logic lab=dinp}
 C {lab_pin.sym} -320 -350 0 0 {name=l38 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -280 -320 0 1 {name=l39 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -280 -350 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {weak inversion, 17.5 mS at 19 ib each with margin} -360 -305 0 0 0.20 0.20 {}
+T {wide for weak inversion, 17.5 mS even when hot} -360 -305 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -200 0 0 {name=MIN l=0.45u w=4320u ng=144 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=820.8p as=829.8p pd=4375u ps=4435u}
 C {lab_pin.sym} -280 -230 0 1 {name=l41 sig_type=std_logic lab=dinn}
 C {lab_pin.sym} -320 -200 0 0 {name=l42 sig_type=std_logic lab=inn}
@@ -101,7 +101,7 @@ C {lab_pin.sym} -320 250 0 0 {name=l54 sig_type=std_logic lab=ncin}
 C {lab_pin.sym} -280 280 0 1 {name=l55 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -280 250 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {narrow diode on the tail, pair vds tracks vgs} -360 295 0 0 0.20 0.20 {}
-T {fold and output} -60 -650 0 0 0.30 0.30 {}
+T {fold and output} -60 -780 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=MSP l=1u w=520u ng=52 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=98.8p as=101.8p pd=539.8u ps=560.4u}
 C {lab_pin.sym} 20 -470 0 1 {name=l57 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} -20 -500 0 0 {name=l58 sig_type=std_logic lab=pb}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 20 -170 0 1 {name=l65 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 -200 0 0 {name=l66 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 20 -230 0 1 {name=l67 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 20 -200 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {wide and short, fold pole above 150 MHz} -60 -155 0 0 0.20 0.20 {}
+T {wide and short for gm at the fold node} -60 -155 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -50 0 0 {name=MCN l=0.45u w=300u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=60p as=60p pd=326u ps=326u}
 C {lab_pin.sym} 20 -20 0 1 {name=l69 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 -50 0 0 {name=l70 sig_type=std_logic lab=pcas}
@@ -150,7 +150,7 @@ C {lab_pin.sym} -20 550 0 0 {name=l86 sig_type=std_logic lab=cmi}
 C {lab_pin.sym} 20 580 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 550 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {same as MKP} -60 595 0 0 0.20 0.20 {}
-T {common-mode feedback} 240 -650 0 0 0.30 0.30 {}
+T {common-mode feedback} 240 -780 0 0 0.30 0.30 {}
 C {sg13g2_pr/rppd.sym} 300 -500 0 0 {name=RSP w=0.5u l=194.5u model=rppd body=vss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 300 -530 0 1 {name=l89 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 300 -470 0 1 {name=l90 sig_type=std_logic lab=vmid}
@@ -209,7 +209,7 @@ C {lab_pin.sym} 480 400 0 0 {name=l122 sig_type=std_logic lab=cmo}
 C {lab_pin.sym} 520 430 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 400 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {short L keeps the cmi pole high} 440 445 0 0 0.20 0.20 {}
-T {wire loads} 640 -650 0 0 0.30 0.30 {}
+T {wire loads} 640 -780 0 0 0.30 0.30 {}
 C {sg13g2_pr/cap_cpara.sym} 700 -500 0 0 {name=CW0 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 700 -530 0 1 {name=l125 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 700 -470 0 1 {name=l126 sig_type=std_logic lab=vss}

@@ -30,9 +30,11 @@ proc ::gazalf::check_same_length {who args} {
     }
 }
 
-foreach file {raw.tcl complex.tcl measure.tcl loop.tcl pick.tcl} {
-    source -encoding utf-8 [file join $::gazalf::library_dir $file]
+namespace eval ::gazalf {
+    foreach part {raw.tcl complex.tcl measure.tcl loop.tcl pick.tcl} {
+        source -encoding utf-8 [file join $library_dir $part]
+    }
+    unset part
 }
-unset file
 
 package provide gazalf_meas 0.1

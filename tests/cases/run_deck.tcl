@@ -2,8 +2,9 @@
 
 set case_directory [file dirname [file normalize [info script]]]
 
-# Decks use no kit models, so -n keeps every start-up file out. Edits are
-# applied to a copy of the deck in the scratch directory.
+# The decks use no kit models, so ngspice runs with -n to keep any user or
+# local .spiceinit out. Edits go to a copy of the deck in the scratch
+# directory.
 proc run_deck {deck directory {edits {}}} {
     set channel [open [file join $::case_directory $deck]]
     set text [read $channel]
