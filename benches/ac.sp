@@ -23,5 +23,6 @@ echo "gain_min_db = $&gain_min_db"
 echo "gain_max_db = $&gain_max_db"
 echo "atten_db = $&atten"
 echo "f3db_hz = $&f3db"
+write ac.raw v(outp) v(outn)
 .endc
 .end

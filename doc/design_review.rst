@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification
-and the plan. Each finding below was worked as a concrete case and the plan was
-changed to fix it. The last column names the testbench or run that holds the fix.
+Each row is a fault found in the plan by working a concrete case through it,
+with the fix that went into the design and the testbench or run that holds it.
+R1 to R8 were found before design. R9 to R11 came from a second reading of the
+plan, and R12 from the first simulations of the whole filter, where it changed
+the plan's split of R3.
 
 .. list-table::
    :header-rows: 1
@@ -76,4 +78,41 @@ changed to fix it. The last column names the testbench or run that holds the fix
      - Low
      - The crossings are slow and cold, fast and hot at 3.0 V, and slow
        transistors against fast passives and the reverse.
-     - the block runs at the crossings recorded under doc/
+     - not run yet, and listed in signoff/pending (crossings)
+   * - R9
+     - Fast corner at 85 C with rppd and MIM 10% low. The trim lowers R3's
+       conductance, which lowers Q in every stage, and the gain at half the
+       cutoff droops by about 0.2 dB. The ac rows run at code 8 only, where
+       the cutoff is high and no droop shows.
+     - High
+     - Gain rows at the code trimmed at 27 C, from -40 to 85 C, at every
+       corner and in both ranges.
+     - trim (gain_trimmed_min, gain_trimmed_max)
+   * - R10
+     - A separate trim search in each range hides an offset between the
+       ranges, such as bank gate resistance lowering the 100 kHz cutoff by
+       4%. The low range could then be off by more than 8% with the code
+       chosen in the high range.
+     - Medium
+     - The code is searched once, in the 500 kHz range, and that code is used
+       for both ranges in trim, psrr and noise. The C1 bank ratio is 4.285
+       instead of 4 to make up for the gate resistance.
+     - trim, psrr and noise in the 100 kHz range (cutoff_trimmed)
+   * - R11
+     - The servo's loop gain rises several times from code 8 to code 0, where
+       the replica is near threshold, so a servo with 60 degrees at code 8
+       can have about 32 degrees at code 0.
+     - Medium
+     - pm_bias is the worst margin of the V-to-I and the servo over codes 0,
+       8 and 15, at every corner. The servo's Miller capacitor is sized at
+       code 0.
+     - stab (pm_bias)
+   * - R12
+     - With 60% of G3 in rppd, the tune PMOS at code 0 carries 4% of G3 from
+       below threshold. Its current is then exponential in the 25 mV swing
+       of node x, and THD at code 0 is -58 dBc at tt in both ranges.
+     - High
+     - The rppd part of R3 is 36% of G3 at mid code and the string taps are
+       lifted by 0.11 V, so the PMOS has about 0.08 V of overdrive at code 0
+       and under 0.5 V at code 15. The cutoff at every code is unchanged.
+     - thd at codes 0, 8 and 15 in both ranges at every corner

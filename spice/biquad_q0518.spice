@@ -8,12 +8,13 @@ XR1N inn xn vss rppd w=1.0u l=30.18u b=1 m=1
 * R2: 23.08 k, raised from 22.60 k to restore 3 dB against the OTA gain in place
 XR2P fbn xp vss rppd w=1.0u l=43.88u b=1 m=1
 XR2N fbp xn vss rppd w=1.0u l=43.88u b=1 m=1
-* R3: 15.60 k, 60% of the R3 conductance at code 8 (9.37 k in all, equal to G1 + G2)
-XR3P xp vgp vss rppd w=1.0u l=29.41u b=1 m=1
-XR3N xn vgn vss rppd w=1.0u l=29.41u b=1 m=1
-* tune PMOS: the other 40% of G3, 10u per 25 uS unit, well on the virtual-ground side
-XMTP xp vtune vgp vgp sg13_hv_pmos w=17u l=2u ng=2 m=1 ad=3.23p as=5.78p pd=17.76u ps=35.36u
-XMTN xn vtune vgn vgn sg13_hv_pmos w=17u l=2u ng=2 m=1 ad=3.23p as=5.78p pd=17.76u ps=35.36u
+* R3: 26.2 k, 36% of the R3 conductance at code 8 (9.37 k in all, equal to G1 + G2)
+* The fixed part is kept small so that the tune PMOS stays in strong inversion at code 0.
+XR3P xp vgp vss rppd w=1.0u l=50.25u b=1 m=1
+XR3N xn vgn vss rppd w=1.0u l=50.25u b=1 m=1
+* tune PMOS: the other 64% of G3, scaled from stage 1 by its R3 conductance
+XMTP xp vtune vgp vgp sg13_hv_pmos w=11.9u l=2u ng=2 m=1 ad=2.261p as=4.046p pd=12.66u ps=25.16u
+XMTN xn vtune vgn vgn sg13_hv_pmos w=11.9u l=2u ng=2 m=1 ad=2.261p as=4.046p pd=12.66u ps=25.16u
 
 * C1: 16.68 p floating, trimmed for the pole at 500 kHz in place
 * the two halves are placed with opposite plates on xp so the bottom-plate load is symmetric

@@ -8,12 +8,13 @@ XR1N inn xn vss rppd w=1.0u l=47.60u b=1 m=1
 * R2: 36.42 k, raised from 35.30 k to restore 3 dB against the OTA gain in place
 XR2P fbn xp vss rppd w=1.0u l=69.68u b=1 m=1
 XR2N fbp xn vss rppd w=1.0u l=69.68u b=1 m=1
-* R3: 24.30 k, 60% of the R3 conductance at code 8 (14.60 k in all, equal to G1 + G2)
-XR3P xp vgp vss rppd w=1.0u l=46.24u b=1 m=1
-XR3N xn vgn vss rppd w=1.0u l=46.24u b=1 m=1
-* tune PMOS: the other 40% of G3, 10u per 25 uS unit, well on the virtual-ground side
-XMTP xp vtune vgp vgp sg13_hv_pmos w=11u l=2u ng=2 m=1 ad=2.09p as=3.74p pd=11.76u ps=23.36u
-XMTN xn vtune vgn vgn sg13_hv_pmos w=11u l=2u ng=2 m=1 ad=2.09p as=3.74p pd=11.76u ps=23.36u
+* R3: 39.9 k, 36% of the R3 conductance at code 8 (14.60 k in all, equal to G1 + G2)
+* The fixed part is kept small so that the tune PMOS stays in strong inversion at code 0.
+XR3P xp vgp vss rppd w=1.0u l=76.81u b=1 m=1
+XR3N xn vgn vss rppd w=1.0u l=76.81u b=1 m=1
+* tune PMOS: the other 64% of G3, scaled from stage 1 by its R3 conductance
+XMTP xp vtune vgp vgp sg13_hv_pmos w=7.7u l=2u ng=2 m=1 ad=1.463p as=2.618p pd=8.46u ps=16.76u
+XMTN xn vtune vgn vgn sg13_hv_pmos w=7.7u l=2u ng=2 m=1 ad=1.463p as=2.618p pd=8.46u ps=16.76u
 
 * C1: 14.98 p floating, trimmed for the pole at 500 kHz in place
 * the two halves are placed with opposite plates on xp so the bottom-plate load is symmetric

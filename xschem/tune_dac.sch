@@ -12,10 +12,10 @@ C {ipin.sym} 480 -400 0 0 {name=p4 lab=code0}
 C {opin.sym} 600 -400 0 0 {name=p5 lab=vtap}
 C {iopin.sym} 720 -400 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 840 -400 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R0 w=1u l=5.904u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R0 w=1u l=45.07u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l0 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 0 30 0 0 {name=l1 sig_type=std_logic lab=vss}
-T {bottom: lifts tap 0 to the code 0 level} 40 -20 0 0 0.2 0.2 {}
+T {bottom: lifts every tap by 0.11 V, so the tune PMOS carries 64% of G3} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 160 0 0 {name=R1 w=1u l=5.865u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 130 0 0 {name=l2 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 0 190 0 0 {name=l3 sig_type=std_logic lab=t0}
@@ -76,7 +76,7 @@ C {sg13g2_pr/rhigh.sym} 0 2400 0 0 {name=R15 w=1u l=15.93u model=rhigh body=vss 
 C {lab_pin.sym} 0 2370 0 0 {name=l30 sig_type=std_logic lab=t15}
 C {lab_pin.sym} 0 2430 0 0 {name=l31 sig_type=std_logic lab=t14}
 T {unit, same as R14} 40 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 2560 0 0 {name=R16 w=1u l=264.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 2560 0 0 {name=R16 w=1u l=225.53u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2530 0 0 {name=l32 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 0 2590 0 0 {name=l33 sig_type=std_logic lab=t15}
 T {top: the tune needs less than half of vref} 40 2540 0 0 0.2 0.2 {}

@@ -354,13 +354,13 @@ C {sg13g2_pr/cap_cpara.sym} 500 960 0 0 {name=C18 model=cparasitic C=30f spicepr
 C {lab_pin.sym} 500 930 0 0 {name=l176 sig_type=std_logic lab=ppa}
 C {lab_pin.sym} 500 990 0 0 {name=l177 sig_type=std_logic lab=vss}
 T {wire estimate} 540 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=M20 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.4p as=3.4p pd=20.68u ps=20.68u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=M20 l=2u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.38p as=2.38p pd=14.68u ps=14.68u}
 C {lab_pin.sym} 1520 -30 0 1 {name=l178 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1520 30 0 1 {name=l179 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1480 0 0 0 {name=l180 sig_type=std_logic lab=loop_i}
 C {lab_pin.sym} 1520 0 0 1 {name=l181 sig_type=std_logic lab=ns}
-T {replica unit, same as tune PMOS} 1620 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 160 0 0 {name=M21 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.4p as=3.4p pd=20.68u ps=20.68u}
+T {replica unit, W/L of the tune PMOS} 1620 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 160 0 0 {name=M21 l=2u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.38p as=2.38p pd=14.68u ps=14.68u}
 C {lab_pin.sym} 1520 130 0 1 {name=l182 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1520 190 0 1 {name=l183 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1480 160 0 0 {name=l184 sig_type=std_logic lab=loop_i}
