@@ -12,7 +12,10 @@ Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 vdd 0 gazalf
 save xdut.xcore.vcm
 let tstop = ramp + 200u
 let tstep = tstop / 2000
-tran $&tstep $&tstop 0 $&tstep
+* Steps capped at a quarter of tstep: with tstep alone the 1 ms ramp at the
+* slow corner stopped on 'timestep too small' near 0.96 V of supply.
+let tmax = tstep / 4
+tran $&tstep $&tstop 0 $&tmax
 meas tran vcm find v(xdut.xcore.vcm) at=$&tstop
 echo "vcm_v = $&vcm"
 .endc
