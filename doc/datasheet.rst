@@ -63,7 +63,101 @@ and temperature.
 Characteristics
 ---------------
 
-CHARACTERISTICS
+All figures in this table come from the CI run of commit 915c80f on
+2026-12-23 (``.ci/run`` on a clean clone, ``signoff run`` over the tt, slow
+and fast corners), on the schematic with junction areas and estimated wire
+loads. Typical is the tt corner at 3.3 V and 27 C, worst of its two ranges
+unless a range is named. The range column gives the worst over the corners,
+ranges, codes, temperatures and mismatch samples that the bench runs, and
+where it fell. No layout has been extracted, and the crossings of the
+corners have not been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 16 30
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Over corners (where)
+   * - Passband gain, 10 Hz to half the cutoff, code 8
+     - 8.5 to 9.5 dB
+     - 8.97 to 9.06 dB
+     - 8.77 (fast, 500 kHz) to 9.29 dB (slow, 100 kHz)
+   * - Passband gain at the trimmed code, -40 to 85 C
+     - 8.5 to 9.5 dB
+     - 8.88 to 9.19 dB
+     - 8.60 (fast, 500 kHz) to 9.21 dB (slow, 100 kHz)
+   * - Cutoff at code 8, 27 C
+     - none
+     - 99.98 kHz, 497.1 kHz
+     - -17.6% (slow) to +22.7% (fast) of nominal
+   * - Cutoff at code 0 and code 15, 27 C, 100 kHz range
+     - none
+     - 78.8 kHz and 119.8 kHz
+     -
+   * - Cutoff step between adjacent codes
+     - at least 0.1%
+     - 2.0% to 3.6%
+     - 1.83% (fast, 100 kHz) smallest, 3.69% (fast, 100 kHz) largest
+   * - Trimmed cutoff error, -40 to 85 C
+     - at most 8%
+     - 2.49%
+     - 4.25% (slow, 100 kHz)
+   * - Trim code chosen at 27 C
+     -
+     - 8
+     - 15 (slow), 1 (fast)
+   * - Cutoff at the trimmed code, -40 / 27 / 85 C, 100 kHz range
+     -
+     - 101.5 / 100.0 / 97.5 kHz
+     - 100.9 / 98.4 / 95.8 kHz (slow)
+   * - Cutoff at the trimmed code, -40 / 27 / 85 C, 500 kHz range
+     -
+     - 506.6 / 497.1 / 488.2 kHz
+     - 504.5 / 493.7 / 484.2 kHz (slow)
+   * - Stopband attenuation
+     - at least 60 dB
+     - 72.1 dB
+     - 72.0 dB (fast, 500 kHz)
+   * - Differential PSRR at 100 kHz, 12 mismatch samples
+     - at least 45 dB (55 dB stretch)
+     - 66.7 dB
+     - 65.6 dB (slow, 100 kHz, sample 12)
+   * - THD at 1.6 Vpp differential output, tone at a fifth of the cutoff,
+       codes 0, 8 and 15
+     - at most -60 dBc (-70 dBc stretch)
+     - -74.0 dBc (code 0), -83.6 dBc (code 8)
+     - -66.1 dBc (slow, code 0, 500 kHz)
+   * - Input-referred noise, 10 Hz to the cutoff, 85 C
+     - at most 60 uVrms
+     - 26.6 uV (100 kHz), 48.9 uV (500 kHz)
+     - 49.4 uV (fast, 500 kHz)
+   * - Supply current
+     - at most 5 mA (tt)
+     - 4.48 mA
+     -
+   * - Output common mode
+     - 1.6 to 1.7 V
+     - 1.655 V
+     - 1.652 to 1.659 V
+   * - Output common mode after a 10 us or 1 ms supply ramp
+     - 1.6 to 1.7 V
+     - 1.650 V
+     - 1.648 V (slow)
+   * - Phase margin, differential loops of the biquads
+     - at least 45 deg
+     - 63.7 deg
+     - 62.4 deg (slow, 100 kHz)
+   * - Phase margin, common-mode loops
+     - at least 45 deg
+     - 81.1 deg
+     - 80.1 deg (fast, 500 kHz)
+   * - Phase margin, V-to-I and tune servo at codes 0, 8 and 15
+     - at least 45 deg
+     - 82.3 deg
+     - 81.2 deg (fast)
+
 
 Curves
 ------

@@ -28,7 +28,39 @@ measured figures.
 
 ## Results
 
-RESULTS
+All figures below come from one run: `.ci/run` on a clean clone of commit
+915c80f on 2026-12-23, which ran `signoff run signoff/gazalf.toml` over the
+tt, slow and fast corners. Every figure is from the schematic. The worst
+column gives the worst value over corners, ranges, codes and mismatch
+samples, and says where it fell. The typical column is the tt corner, worst
+of its two ranges. That CI run took 554 s on 8 cores.
+
+| Row | Limit | Worst (where) | Typical |
+|---|---|---|---|
+| Passband gain, lowest (gain_min) | >= 8.5 dB | 8.77 dB (fast, 500 kHz) | 8.97 dB |
+| Passband gain, highest (gain_max) | <= 9.5 dB | 9.29 dB (slow, 100 kHz) | 9.06 dB |
+| Gain at the trimmed code, -40 to 85 C, lowest | >= 8.5 dB | 8.60 dB (fast, 500 kHz) | 8.88 dB |
+| Gain at the trimmed code, -40 to 85 C, highest | <= 9.5 dB | 9.21 dB (slow, 100 kHz) | 9.19 dB |
+| Stopband attenuation (stopband) | >= 60 dB | 72.0 dB (fast, 500 kHz) | 72.1 dB |
+| Trimmed cutoff error, -40 to 85 C (cutoff_trimmed) | <= 8 % | 4.25 % (slow, 100 kHz) | 2.49 % |
+| Smallest cutoff step between codes (tune_monotonic) | >= 0.1 % | 1.83 % (fast, 100 kHz) | 2.01 % |
+| Differential PSRR at 100 kHz, 12 mismatch samples (psrr) | >= 45 dB | 65.6 dB (slow, 100 kHz, sample 12) | 66.7 dB |
+| THD at 1.6 Vpp, tone at fc/5, codes 0, 8, 15 (thd) | <= -60 dBc | -66.1 dBc (slow, code 0, 500 kHz) | -74.0 dBc |
+| Input-referred noise, 10 Hz to fc, 85 C (noise) | <= 60 uV | 49.4 uV (fast, 500 kHz) | 48.9 uV |
+| Supply current, tt only (supply_current) | <= 5 mA | 4.48 mA | 4.48 mA |
+| Gain of a tone from power-up, tt (function_typical) | 8.5 to 9.5 dB | 9.00 to 9.02 dB | 9.00 to 9.02 dB |
+| Gain of a tone from power-up (function) | 8.5 to 9.5 dB | 8.79 to 9.22 dB | 9.00 to 9.02 dB |
+| Output common mode (output_cm) | 1.6 to 1.7 V | 1.652 to 1.659 V | 1.655 V |
+| Common mode after a 10 us or 1 ms supply ramp (startup) | 1.6 to 1.7 V | 1.648 V (slow) | 1.650 V |
+| Differential loop phase margin (pm_dm) | >= 45 deg | 62.4 deg (slow, 100 kHz) | 63.7 deg |
+| Common-mode loop phase margin (pm_cm) | >= 45 deg | 80.1 deg (fast, 500 kHz) | 81.1 deg |
+| Bias and servo phase margin, codes 0, 8, 15 (pm_bias) | >= 45 deg | 81.2 deg (fast) | 82.3 deg |
+| Model against transistors (model_cutoff) | <= 3 % | not built, pending | |
+
+Stretch rows, which gate nothing: PSRR of 55 dB is met (65.6 dB worst);
+THD of -70 dBc is missed at the slow corner, code 0, in the 500 kHz range
+(-66.1 dBc), and is met at tt (-74.0 dBc). The trim picks code 8 at tt, 15 at
+slow and 1 at fast.
 
 The figures are on the schematic, with junction areas and estimated wire
 loads. The drawn biquad_q1932, the Verilog-A model and the runs at the
