@@ -92,6 +92,21 @@ test raw-1.9 {no such vector} -body {
     gazalf::vec $ac v(missing)
 } -returnCodes error -match glob -result {raw: no vector 'v(missing)'*}
 
+# v(in) - v(out) of the RC deck is jwRC / (1 + jwRC): 20 log10(2 pi 100 Hz RC) at 100 Hz
+test raw-1.10 {differential gain of an AC plot} -body {
+    lassign [gazalf::diff_gain_db [file join $scratch rc_pole_binary.raw] v(in) v(out)] freqs gain
+    list [llength $freqs] [lindex $freqs 0] [format %.3f [lindex $gain 0]] [format %.3f [lindex $gain end]]
+} -result [list 121 100.0 [format %.3f [expr {20.0 * log10(2.0 * acos(-1) * 100 * 1e3 * 1e-9)}]] -0.000]
+
+test raw-1.11 {differential gain with the nodes swapped is the same} -body {
+    set path [file join $scratch rc_pole_binary.raw]
+    expr {[lindex [gazalf::diff_gain_db $path v(in) v(out)] 1] eq [lindex [gazalf::diff_gain_db $path v(out) v(in)] 1]}
+} -result 1
+
+test raw-1.12 {differential gain of a plot without the default outputs} -body {
+    gazalf::diff_gain_db [file join $scratch rc_pole_binary.raw]
+} -returnCodes error -match glob -result {raw: no vector 'v(outp)'*}
+
 # Files that must not be read
 test raw-2.1 {missing file} -body {
     gazalf::raw_read [file join $scratch none.raw]

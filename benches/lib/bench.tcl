@@ -67,16 +67,7 @@ proc bench::run {name} {
 # Differential gain in dB from a raw file of an AC run with v(outp) and v(outn).
 proc bench::gain_db {rawfile} {
     variable dir
-    set plot [gazalf::raw_plot [gazalf::raw_read [file join $dir $rawfile]] "AC*"]
-    set freqs {}
-    foreach f [gazalf::vec $plot frequency] {
-        lappend freqs [lindex $f 0]
-    }
-    set gain {}
-    foreach p [gazalf::vec $plot v(outp)] n [gazalf::vec $plot v(outn)] {
-        lappend gain [gazalf::cdb [gazalf::csub $p $n]]
-    }
-    return [list $freqs $gain]
+    gazalf::diff_gain_db [file join $dir $rawfile]
 }
 
 proc bench::fnom {range} {

@@ -272,3 +272,11 @@ proc ::gazalf::vec {plot name} {
     }
     error "raw: no vector '$name' in plot '[dict get $plot plotname]' (vectors: [join [dict get $plot names] {, }])"
 }
+
+# Frequencies and differential gain in dB, v(pos) - v(neg), of the last AC plot of a raw file
+proc ::gazalf::diff_gain_db {path {pos v(outp)} {neg v(outn)}} {
+    set plot [raw_plot [raw_read $path] "AC*"]
+    set freqs [lmap f [vec $plot frequency] {lindex $f 0}]
+    set gain [cdb_list [csub_list [vec $plot $pos] [vec $plot $neg]]]
+    return [list $freqs $gain]
+}
