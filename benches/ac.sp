@@ -16,7 +16,8 @@ meas ac gain_max_db max gdb from=10 to=$&fhalf
 meas ac gain_dc find gdb at=10
 let g3 = gain_dc - 3.0103
 meas ac f3db when gdb=$&g3 fall=1
-let f4 = 4*f3db
+* at four times the nominal cutoff, so an untrimmed fast part shows its loss
+let f4 = 4*fnom
 meas ac gain_4fc find gdb at=$&f4
 let atten = gain_dc - gain_4fc
 echo "gain_min_db = $&gain_min_db"
