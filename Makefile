@@ -3,12 +3,13 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
+PYTHON_EXE := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 
 LEAVES := ota bias tune_dac tune_servo range_driver
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 
-.PHONY: all netlist unit signoff test sim-tt sweep-psrr clean
+.PHONY: all netlist unit rules-test signoff test sim-tt sweep-psrr clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -23,12 +24,18 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 unit:
 	tclsh tests/all.tcl
 
+# layout rule script, on layouts that the cases draw into build/rulecheck
+rules-test:
+	@$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || \
+	  { echo "$(PYTHON_EXE) cannot import klayout.db, which layout/rulecheck.py needs"; exit 1; }
+	$(PYTHON_EXE) -m unittest -v tests/test_rulecheck.py
+
 signoff: netlist
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	signoff run $(CONFIG)
 
-test: unit signoff
+test: unit rules-test signoff
 
 # ac response at the typical corner in both ranges, plotted to doc/plots/response.png
 sim-tt: netlist
