@@ -5,7 +5,7 @@
 .include $ROOT/spice/biquad_q0518.spice
 .include $ROOT/spice/gazalf.spice
 
-.param range=1 code=8 tpins=1n
+.param range=1 code=8 tpins=1n pinramp=0
 .param bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 .param fnom={range > 0.5 ? 500k : 100k}
@@ -14,12 +14,13 @@
 * reference
 Vref vref 0 {vref}
 
-* range and code pins, through 1 k with 1 ns edges
-Vrange range_s 0 DC {range*vdd} PWL(0 0 {tpins} 0 {tpins+1n} {range*vdd})
-Vc3 c3_s 0 DC {bit3*vdd} PWL(0 0 {tpins} 0 {tpins+1n} {bit3*vdd})
-Vc2 c2_s 0 DC {bit2*vdd} PWL(0 0 {tpins} 0 {tpins+1n} {bit2*vdd})
-Vc1 c1_s 0 DC {bit1*vdd} PWL(0 0 {tpins} 0 {tpins+1n} {bit1*vdd})
-Vc0 c0_s 0 DC {bit0*vdd} PWL(0 0 {tpins} 0 {tpins+1n} {bit0*vdd})
+* range and code pins through 1 k, at their level from t = 0, or ramped
+* with the supply (pinramp=1, tpins the ramp time)
+Vrange range_s 0 DC {range*vdd} PWL(0 {(1-pinramp)*range*vdd} {tpins} {range*vdd})
+Vc3 c3_s 0 DC {bit3*vdd} PWL(0 {(1-pinramp)*bit3*vdd} {tpins} {bit3*vdd})
+Vc2 c2_s 0 DC {bit2*vdd} PWL(0 {(1-pinramp)*bit2*vdd} {tpins} {bit2*vdd})
+Vc1 c1_s 0 DC {bit1*vdd} PWL(0 {(1-pinramp)*bit1*vdd} {tpins} {bit1*vdd})
+Vc0 c0_s 0 DC {bit0*vdd} PWL(0 {(1-pinramp)*bit0*vdd} {tpins} {bit0*vdd})
 Rrange range_s range_pin 1k
 Rc3 c3_s code3 1k
 Rc2 c2_s code2 1k

@@ -1,7 +1,7 @@
 Gazalf from power-up with a tone at a fifth of the cutoff
 .include $ROOT/benches/fixture.spice
 
-.param ftone={fnom/5} tramp=10u tsettle=150u tpins={tramp}
+.param ftone={fnom/5} tramp=10u tsettle=150u tpins={tramp} pinramp=1
 .csparam ftone={ftone}
 .csparam tsettle={tsettle}
 Vdd vdd 0 PWL(0 0 {tramp} {vdd})

@@ -30,6 +30,7 @@ foreach {name loop node figure} {
     b b bias_o pm_bias_deg
     s0 s servo_o pm_bias_deg  s8 s servo_o pm_bias_deg  s15 s servo_o pm_bias_deg
     v0 v vi_o pm_bias_deg  v8 v vi_o pm_bias_deg  v15 v vi_o pm_bias_deg
+    l0 l lv_o pm_bias_deg  l8 l lv_o pm_bias_deg  l15 l lv_o pm_bias_deg
 } {
     lassign [load ${name}_v] freqs run1
     lassign [load ${name}_i] - run2

@@ -1,7 +1,7 @@
 Gazalf reference start-up after a supply ramp
 .include $ROOT/benches/fixture.spice
 
-.param tpins={ramp}
+.param tpins={ramp} pinramp=1
 .csparam ramp={ramp}
 Vdd vdd 0 PWL(0 0 {ramp} {vdd})
 Vsp sp 0 1.65

@@ -1,7 +1,7 @@
 Gazalf idle supply current
 .include $ROOT/benches/fixture.spice
 
-.param tramp=10u tpins={tramp}
+.param tramp=10u tpins={tramp} pinramp=1
 Vdd vdd 0 PWL(0 0 {tramp} {vdd})
 Vsp sp 0 1.65
 Vsn sn 0 1.65

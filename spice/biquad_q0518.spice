@@ -8,33 +8,34 @@ XR1N inn xn vss rppd w=1.0u l=30.18u b=1 m=1
 * R2: 23.08 k, raised from 22.60 k to restore 3 dB against the OTA gain in place
 XR2P fbn xp vss rppd w=1.0u l=43.88u b=1 m=1
 XR2N fbp xn vss rppd w=1.0u l=43.88u b=1 m=1
-* R3: 26.2 k, 36% of the R3 conductance at code 8 (9.37 k in all, equal to G1 + G2)
-* The fixed part is kept small so that the tune PMOS stays in strong inversion at code 0.
-XR3P xp vgp vss rppd w=1.0u l=50.25u b=1 m=1
-XR3N xn vgn vss rppd w=1.0u l=50.25u b=1 m=1
-* tune PMOS: the other 64% of G3, scaled from stage 1 by its R3 conductance
-XMTP xp vtune vgp vgp sg13_hv_pmos w=11.9u l=2u ng=2 m=1 ad=2.261p as=4.046p pd=12.66u ps=25.16u
-XMTN xn vtune vgn vgn sg13_hv_pmos w=11.9u l=2u ng=2 m=1 ad=2.261p as=4.046p pd=12.66u ps=25.16u
+* R3: 22.3 k, 42% of the R3 conductance at code 8 (9.37 k in all, equal to G1 + G2)
+* The fixed part carries 42% so that the PMOS weighs little in THD at code 0, and
+* no more, so that the PMOS never falls below threshold there.
+XR3P xp vgp vss rppd w=1.0u l=42.65u b=1 m=1
+XR3N xn vgn vss rppd w=1.0u l=42.65u b=1 m=1
+* tune PMOS: the other 58% of G3, scaled from stage 1 by its R3 conductance
+XMTP xp vtune vgp vgp sg13_hv_pmos w=24.5u l=4u ng=2 m=1 ad=4.655p as=8.33p pd=25.26u ps=50.36u
+XMTN xn vtune vgn vgn sg13_hv_pmos w=24.5u l=4u ng=2 m=1 ad=4.655p as=8.33p pd=25.26u ps=50.36u
 
-* C1: 16.68 p floating, trimmed for the pole at 500 kHz in place
+* C1: 16.93 p floating, C1/C2 raised 3% for 1.5% more Q, which the end codes lose
 * the two halves are placed with opposite plates on xp so the bottom-plate load is symmetric
-XC1A0 xp xn cap_cmim w=52.67u l=52.67u m=1
-XC1A1 xp xn cap_cmim w=52.67u l=52.67u m=1
-XC1B0 xn xp cap_cmim w=52.67u l=52.67u m=1
-XC1B1 xn xp cap_cmim w=52.67u l=52.67u m=1
-* C2: 13.34 p per side, bottom plate on the driven feedback end
-XC2P0 vgp fbn cap_cmim w=66.64u l=66.64u m=1
-XC2P1 vgp fbn cap_cmim w=66.64u l=66.64u m=1
-XC2N0 vgn fbp cap_cmim w=66.64u l=66.64u m=1
-XC2N1 vgn fbp cap_cmim w=66.64u l=66.64u m=1
+XC1A0 xp xn cap_cmim w=53.06u l=53.06u m=1
+XC1A1 xp xn cap_cmim w=53.06u l=53.06u m=1
+XC1B0 xn xp cap_cmim w=53.06u l=53.06u m=1
+XC1B1 xn xp cap_cmim w=53.06u l=53.06u m=1
+* C2: 13.14 p per side, bottom plate on the driven feedback end
+XC2P0 vgp fbn cap_cmim w=66.14u l=66.14u m=1
+XC2P1 vgp fbn cap_cmim w=66.14u l=66.14u m=1
+XC2N0 vgn fbp cap_cmim w=66.14u l=66.14u m=1
+XC2N1 vgn fbp cap_cmim w=66.14u l=66.14u m=1
 
 * low-range banks, connected when sel is low
-* C1 bank: two mirrored branches of 35.6 p, ratio 4.269 instead of 4 to make up for the off-bank
+* C1 bank: two mirrored branches of 35.5 p, ratio 4.190 instead of 4 to make up for the off-bank
 * parasitics in the high range and the gate resistance in the low range
-XCB1A0 xp b1a biquad_q0518_row s=54.41u
-XCB1A1 xp b1a biquad_q0518_row s=54.41u
-XCB1B0 xn b1b biquad_q0518_row s=54.41u
-XCB1B1 xn b1b biquad_q0518_row s=54.41u
+XCB1A0 xp b1a biquad_q0518_row s=54.31u
+XCB1A1 xp b1a biquad_q0518_row s=54.31u
+XCB1B0 xn b1b biquad_q0518_row s=54.31u
+XCB1B1 xn b1b biquad_q0518_row s=54.31u
 * C1 bank gates: node x swings a tenth of the output, so a small gate stays linear
 XS1AN b1a sel_b xn vss sg13_hv_nmos w=40u l=0.45u ng=4 m=1 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 XS1AP b1a sel xn vdd sg13_hv_pmos w=40u l=0.4u ng=4 m=1 ad=7.6p as=10.6p pd=41.52u ps=62.12u
@@ -43,11 +44,12 @@ XS1BP b1b sel xp vdd sg13_hv_pmos w=40u l=0.4u ng=4 m=1 ad=7.6p as=10.6p pd=41.5
 * keepers: a minimum NMOS shorts each off bank across its own plates so it never floats
 XK1A b1a sel xp vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XK1B b1b sel xn vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* C2 bank: 53.44 p per side, ratio 4.004
-XCB2P0 fbn b2p biquad_q0518_row s=66.68u
-XCB2P1 fbn b2p biquad_q0518_row s=66.68u
-XCB2N0 fbp b2n biquad_q0518_row s=66.68u
-XCB2N1 fbp b2n biquad_q0518_row s=66.68u
+* C2 bank: 53.63 p per side, ratio 4.079, the C1/C2 bank ratios
+* give back in the 100 kHz range the Q that the banks add there
+XCB2P0 fbn b2p biquad_q0518_row s=66.80u
+XCB2P1 fbn b2p biquad_q0518_row s=66.80u
+XCB2N0 fbp b2n biquad_q0518_row s=66.80u
+XCB2N1 fbp b2n biquad_q0518_row s=66.80u
 * C2 bank gates sit on the virtual ground, where the swing is smallest
 XS2PN b2p sel_b vgp vss sg13_hv_nmos w=20u l=0.45u ng=2 m=1 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 XS2PP b2p sel vgp vdd sg13_hv_pmos w=20u l=0.4u ng=2 m=1 ad=3.8p as=6.8p pd=20.76u ps=41.36u

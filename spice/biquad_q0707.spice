@@ -8,27 +8,28 @@ XR1N inn xn vss rppd w=1.0u l=47.60u b=1 m=1
 * R2: 36.42 k, raised from 35.30 k to restore 3 dB against the OTA gain in place
 XR2P fbn xp vss rppd w=1.0u l=69.68u b=1 m=1
 XR2N fbp xn vss rppd w=1.0u l=69.68u b=1 m=1
-* R3: 39.9 k, 36% of the R3 conductance at code 8 (14.60 k in all, equal to G1 + G2)
-* The fixed part is kept small so that the tune PMOS stays in strong inversion at code 0.
-XR3P xp vgp vss rppd w=1.0u l=76.81u b=1 m=1
-XR3N xn vgn vss rppd w=1.0u l=76.81u b=1 m=1
-* tune PMOS: the other 64% of G3, scaled from stage 1 by its R3 conductance
-XMTP xp vtune vgp vgp sg13_hv_pmos w=7.7u l=2u ng=2 m=1 ad=1.463p as=2.618p pd=8.46u ps=16.76u
-XMTN xn vtune vgn vgn sg13_hv_pmos w=7.7u l=2u ng=2 m=1 ad=1.463p as=2.618p pd=8.46u ps=16.76u
+* R3: 34.8 k, 42% of the R3 conductance at code 8 (14.60 k in all, equal to G1 + G2)
+* The fixed part carries 42% so that the PMOS weighs little in THD at code 0, and
+* no more, so that the PMOS never falls below threshold there.
+XR3P xp vgp vss rppd w=1.0u l=66.88u b=1 m=1
+XR3N xn vgn vss rppd w=1.0u l=66.88u b=1 m=1
+* tune PMOS: the other 58% of G3, scaled from stage 1 by its R3 conductance
+XMTP xp vtune vgp vgp sg13_hv_pmos w=15.9u l=4u ng=2 m=1 ad=3.021p as=5.406p pd=16.66u ps=33.16u
+XMTN xn vtune vgn vgn sg13_hv_pmos w=15.9u l=4u ng=2 m=1 ad=3.021p as=5.406p pd=16.66u ps=33.16u
 
-* C1: 14.98 p floating, trimmed for the pole at 500 kHz in place
+* C1: 15.20 p floating, C1/C2 raised 3% for 1.5% more Q, which the end codes lose
 * the two halves are placed with opposite plates on xp so the bottom-plate load is symmetric
-XC1A0 xp xn cap_cmim w=70.60u l=70.60u m=1
-XC1B0 xn xp cap_cmim w=70.60u l=70.60u m=1
-* C2: 6.14 p per side, bottom plate on the driven feedback end
-XC2P0 vgp fbn cap_cmim w=63.95u l=63.95u m=1
-XC2N0 vgn fbp cap_cmim w=63.95u l=63.95u m=1
+XC1A0 xp xn cap_cmim w=71.13u l=71.13u m=1
+XC1B0 xn xp cap_cmim w=71.13u l=71.13u m=1
+* C2: 6.05 p per side, bottom plate on the driven feedback end
+XC2P0 vgp fbn cap_cmim w=63.48u l=63.48u m=1
+XC2N0 vgn fbp cap_cmim w=63.48u l=63.48u m=1
 
 * low-range banks, connected when sel is low
-* C1 bank: two mirrored branches of 31.7 p, ratio 4.239 instead of 4 to make up for the off-bank
+* C1 bank: two mirrored branches of 31.6 p, ratio 4.161 instead of 4 to make up for the off-bank
 * parasitics in the high range and the gate resistance in the low range
-XCB1A0 xp b1a biquad_q0707_row s=72.68u
-XCB1B0 xn b1b biquad_q0707_row s=72.68u
+XCB1A0 xp b1a biquad_q0707_row s=72.54u
+XCB1B0 xn b1b biquad_q0707_row s=72.54u
 * C1 bank gates: node x swings a tenth of the output, so a small gate stays linear
 XS1AN b1a sel_b xn vss sg13_hv_nmos w=40u l=0.45u ng=4 m=1 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 XS1AP b1a sel xn vdd sg13_hv_pmos w=40u l=0.4u ng=4 m=1 ad=7.6p as=10.6p pd=41.52u ps=62.12u
@@ -37,9 +38,10 @@ XS1BP b1b sel xp vdd sg13_hv_pmos w=40u l=0.4u ng=4 m=1 ad=7.6p as=10.6p pd=41.5
 * keepers: a minimum NMOS shorts each off bank across its own plates so it never floats
 XK1A b1a sel xp vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XK1B b1b sel xn vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* C2 bank: 24.68 p per side, ratio 4.017
-XCB2P0 fbn b2p biquad_q0707_row s=64.09u
-XCB2N0 fbp b2n biquad_q0707_row s=64.09u
+* C2 bank: 24.77 p per side, ratio 4.092, the C1/C2 bank ratios
+* give back in the 100 kHz range the Q that the banks add there
+XCB2P0 fbn b2p biquad_q0707_row s=64.20u
+XCB2N0 fbp b2n biquad_q0707_row s=64.20u
 * C2 bank gates sit on the virtual ground, where the swing is smallest
 XS2PN b2p sel_b vgp vss sg13_hv_nmos w=20u l=0.45u ng=2 m=1 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 XS2PP b2p sel vgp vdd sg13_hv_pmos w=20u l=0.4u ng=2 m=1 ad=3.8p as=6.8p pd=20.76u ps=41.36u

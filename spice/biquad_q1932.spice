@@ -8,14 +8,15 @@ XR1N inn xn vss rppd w=2.0u l=21.84u b=1 m=1
 * R2: 10.06 k, raised from 9.89 k to restore 3 dB against the OTA gain in place
 XR2P fbn xp vss rppd w=2.0u l=37.48u b=1 m=1
 XR2N fbp xn vss rppd w=2.0u l=37.48u b=1 m=1
-* R3: 11.2 k, 36% of the R3 conductance at code 8 (4.10 k in all, equal to G1 + G2)
-* The fixed part is kept small so that the tune PMOS stays in strong inversion at code 0.
-XR3P xp vgp vss rppd w=2.0u l=42.06u b=1 m=1
-XR3N xn vgn vss rppd w=2.0u l=42.06u b=1 m=1
-* tune PMOS: the other 64% of G3, well on the virtual-ground side
-* Its width gives 0.08 V of overdrive at code 0 and under 0.5 V at code 15.
-XMTP xp vtune vgp vgp sg13_hv_pmos w=27.3u l=2u ng=4 m=1 ad=5.187p as=7.2345p pd=28.82u ps=43.07u
-XMTN xn vtune vgn vgn sg13_hv_pmos w=27.3u l=2u ng=4 m=1 ad=5.187p as=7.2345p pd=28.82u ps=43.07u
+* R3: 9.76 k, 42% of the R3 conductance at code 8 (4.10 k in all, equal to G1 + G2)
+* The fixed part carries 42% so that the PMOS weighs little in THD at code 0, and
+* no more, so that the PMOS never falls below threshold there.
+XR3P xp vgp vss rppd w=2.0u l=36.46u b=1 m=1
+XR3N xn vgn vss rppd w=2.0u l=36.46u b=1 m=1
+* tune PMOS: the other 58% of G3, well on the virtual-ground side
+* L=4u for matching, width so that code 15 leaves vtune at 0.3 V at the slow corner
+XMTP xp vtune vgp vgp sg13_hv_pmos w=56u l=4u ng=4 m=1 ad=10.64p as=14.84p pd=57.52u ps=86.12u
+XMTN xn vtune vgn vgn sg13_hv_pmos w=56u l=4u ng=4 m=1 ad=10.64p as=14.84p pd=57.52u ps=86.12u
 
 * C1: 162.9 p floating, raised with C1/C2 to put Q back against the finite OTA gain
 * the two halves are placed with opposite plates on xp so the bottom-plate load is symmetric

@@ -7,12 +7,12 @@
 + o1p f1p o1n f1n cmo1 cmi1
 + o2p f2p o2n f2n cmo2 cmi2
 + f3p f3n cmo3 cmi3
-+ bias_o bias_i servo_o servo_i vi_o vi_i
++ bias_o bias_i servo_o servo_i vi_o vi_i lv_o lv_i
 
 * references and tune
 Xbias vref vcm ib1 ib2 ib3 ib4 bias_o bias_i vdd vss bias
 Xdac vref code3 code2 code1 code0 vtap vdd vss tune_dac
-Xservo vtap vcm ib4 vtune servo_o servo_i vi_o vi_i vdd vss tune_servo
+Xservo vtap vcm ib4 vtune servo_o servo_i vi_o vi_i lv_o lv_i vdd vss tune_servo
 Xrange range sel sel_b vdd vss range_driver
 
 * signal path, Q 1.932 first
@@ -35,5 +35,5 @@ Xcore inp inn outp outn vref range code3 code2 code1 code0 vdd vss
 + o1p o1p o1n o1n cm1 cm1
 + o2p o2p o2n o2n cm2 cm2
 + outp outn cm3 cm3
-+ bl bl sl sl vl vl gazalf_open
++ bl bl sl sl vl vl ll ll gazalf_open
 .ends gazalf

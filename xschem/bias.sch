@@ -26,10 +26,10 @@ C {lab_pin.sym} 20 190 0 1 {name=l5 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -20 160 0 0 {name=l6 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 20 160 0 1 {name=l7 sig_type=std_logic lab=vdd}
 T {cascode: same fingers, short L for headroom} 120 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 320 0 0 {name=R1 w=1u l=48.09u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 320 0 0 {name=R1 w=1u l=84.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 290 0 0 {name=l8 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 0 350 0 0 {name=l9 sig_type=std_logic lab=pa}
-T {cascode bias: 20 uA x 12.5k = 0.25 V, tracks Ra} 40 300 0 0 0.2 0.2 {}
+T {cascode bias: 20 uA x 22k = 0.44 V, 0.1 V over vdsat at fast} 40 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=M3 l=2u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.8p as=5.3p pd=21.52u ps=32.12u}
 C {lab_pin.sym} 20 450 0 1 {name=l10 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 20 510 0 1 {name=l11 sig_type=std_logic lab=vr}
@@ -220,25 +220,25 @@ C {sg13g2_pr/cap_cpara.sym} 1500 1920 0 0 {name=C62 model=cparasitic C=80f spice
 C {lab_pin.sym} 1500 1890 0 0 {name=l116 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1500 1950 0 0 {name=l117 sig_type=std_logic lab=vss}
 T {vcm runs to all three stages} 1540 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=M70 l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.7p as=1.7p pd=10.68u ps=10.68u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=M70 l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.8p as=6.8p pd=20.76u ps=41.36u}
 C {lab_pin.sym} 2020 -30 0 1 {name=l118 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 2020 30 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 0 0 0 {name=l120 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 2020 0 0 1 {name=l121 sig_type=std_logic lab=vss}
-T {bias diode, long L} 2120 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 160 0 0 {name=M71 l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.7p as=1.7p pd=10.68u ps=10.68u}
+T {bias diode, wide for 0.2 V vdsat} 2120 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 160 0 0 {name=M71 l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.8p as=6.8p pd=20.76u ps=41.36u}
 C {lab_pin.sym} 2020 130 0 1 {name=l122 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2020 190 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 160 0 0 {name=l124 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 2020 160 0 1 {name=l125 sig_type=std_logic lab=vss}
-T {tail 10 uA} 2120 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 320 0 0 {name=M72 l=4u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.9p as=3.4p pd=10.76u ps=21.36u}
+T {tail 10 uA, wide to stay saturated at slow} 2120 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 320 0 0 {name=M72 l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=7.6p as=10.6p pd=41.52u ps=62.12u}
 C {lab_pin.sym} 2020 290 0 1 {name=l126 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 2020 350 0 1 {name=l127 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1980 320 0 0 {name=l128 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 2020 320 0 1 {name=l129 sig_type=std_logic lab=vss}
-T {pair: weak inversion, long L for gain} 2120 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 480 0 0 {name=M73 l=4u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.9p as=3.4p pd=10.76u ps=21.36u}
+T {pair: weak inversion, long L for gain, wide so the tail keeps 0.1 V} 2120 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 480 0 0 {name=M73 l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=7.6p as=10.6p pd=41.52u ps=62.12u}
 C {lab_pin.sym} 2020 450 0 1 {name=l130 sig_type=std_logic lab=loop_o}
 C {lab_pin.sym} 2020 510 0 1 {name=l131 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1980 480 0 0 {name=l132 sig_type=std_logic lab=vr}

@@ -40,24 +40,24 @@ C {lab_pin.sym} -620 -50 0 0 {name=l14 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -580 -20 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -580 -50 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {1 ib for the pmos cascode bias} -660 -5 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -600 100 0 0 {name=MPC l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.7p as=1.7p pd=10.68u ps=10.68u}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 100 0 0 {name=MPC l=1u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.85p as=0.85p pd=5.68u ps=5.68u}
 C {lab_pin.sym} -580 130 0 1 {name=l17 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} -620 100 0 0 {name=l18 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} -580 70 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -580 100 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {quarter width, leaves 0.5 V across the fold sources} -660 145 0 0 0.20 0.20 {}
+T {eighth width, 0.1 V over vdsat across the fold sources at low ib} -660 145 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -600 250 0 0 {name=MPN l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.8p as=6.8p pd=20.76u ps=41.36u}
 C {lab_pin.sym} -580 280 0 1 {name=l21 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} -620 250 0 0 {name=l22 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -580 220 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -580 250 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {1 ib for the nmos cascode bias} -660 295 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 400 0 0 {name=MNC l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.7p as=1.7p pd=10.68u ps=10.68u}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 400 0 0 {name=MNC l=4u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.85p as=0.85p pd=5.68u ps=5.68u}
 C {lab_pin.sym} -580 370 0 1 {name=l25 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} -620 400 0 0 {name=l26 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} -580 430 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -580 400 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {quarter width keeps the sinks saturated} -660 445 0 0 0.20 0.20 {}
+T {eighth width keeps the CMFB sinks 0.1 V over vdsat} -660 445 0 0 0.20 0.20 {}
 T {input pair} -360 -780 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -650 0 0 {name=MXP l=0.45u w=1440u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=273.6p as=282.6p pd=1458u ps=1519u}
 C {lab_pin.sym} -280 -680 0 1 {name=l29 sig_type=std_logic lab=foldn}

@@ -27,9 +27,30 @@ proc bench::header {temp} {
     return $text
 }
 
+# The fixture without the include of any cell that the netlist already holds,
+# such as a drawn stage from its extraction
 proc bench::fixture {} {
     variable root
-    return [string map [list {$ROOT} $root] [read_file [file join $root benches fixture.spice]]]
+    set netlist [string tolower [read_file $::env(SIGNOFF_NETLIST)]]
+    set text {}
+    foreach line [split [read_file [file join $root benches fixture.spice]] \n] {
+        if {[regexp {^\.include \$ROOT/spice/(\w+)\.spice$} $line -> cell]
+                && [regexp -line "^\\.subckt $cell\\s" $netlist]} {
+            continue
+        }
+        lappend text [string map [list {$ROOT} $root] $line]
+    }
+    return [join $text \n]
+}
+
+# Every subcircuit that a deck of this bench sees
+proc bench::subckts {} {
+    variable root
+    set text [read_file $::env(SIGNOFF_NETLIST)]
+    foreach path [lsort [glob [file join $root spice *.spice]]] {
+        append text \n [read_file $path]
+    }
+    gazalf::spice_subckts $text
 }
 
 # A deck: header, cells, fixture, the DUT and supply, then the given body.
@@ -77,7 +98,7 @@ proc bench::fnom {range} {
 # Control lines of one AC run of the differential response, written to NAME.raw.
 proc bench::ac_lines {name} {
     variable dir
-    return "ac dec 25 10 10meg\nwrite [file join $dir $name.raw] v(outp) v(outn)\n"
+    return "ac dec 100 10 10meg\nwrite [file join $dir $name.raw] v(outp) v(outn)\n"
 }
 
 proc bench::signal_lines {} {

@@ -1,0 +1,57 @@
+# op: saturation margin (vds - vdsat) of every device meant to be saturated, at codes 0, 8 and 15
+source [file join [file dirname [info script]] lib bench.tcl]
+
+# Switches, triode devices and start-up are left out: the DAC tree and its
+# inverters, the range driver, the bank gates, keepers and tune PMOS (gates on
+# sel, sel_b or vtune), the servo's replica and the bias start-up.
+set skip_cells {tune_dac range_driver}
+set skip_gates {sel sel_b vtune}
+set skip_devices {tune_servo {xm20 xm21 xm22 xm23} bias {xm80 xm81 xm82}}
+
+set checked {}
+foreach device [gazalf::mos_devices [bench::subckts] gazalf xdut] {
+    lassign $device path cell name gate model
+    if {$cell in $skip_cells || $gate in $skip_gates
+            || ([dict exists $skip_devices $cell] && $name in [dict get $skip_devices $cell])} {
+        continue
+    }
+    lappend checked "@n.$path.n$model\[vsat\]"
+}
+if {[llength $checked] < 50} {
+    error "op: only [llength $checked] devices found to check"
+}
+
+set control ".control\n"
+foreach code {0 8 15} {
+    append control "alterparam code=$code\nreset\nop\necho code $code\n"
+    foreach vector $checked {
+        append control "print $vector\n"
+    }
+}
+append control "echo bench_done\n.endc"
+bench::deck op $bench::temp [dict create code 8] "[bench::signal_lines]\n$control"
+bench::run op
+
+# margin of each device, worst over the codes
+set margins [dict create]
+set code {}
+foreach line [split [bench::read_file [file join $bench::dir op.log]] \n] {
+    if {[regexp {^code (\d+)$} $line -> code]} {
+        continue
+    }
+    if {[regexp {^@n\.(\S+)\.nsg13\w+\[vsat\] = (\S+)$} $line -> path value]} {
+        if {![dict exists $margins $path] || $value < [lindex [dict get $margins $path] 0]} {
+            dict set margins $path [list $value $code]
+        }
+    }
+}
+if {[dict size $margins] != [llength $checked]} {
+    error "op: [dict size $margins] margins read for [llength $checked] devices"
+}
+
+set ranked [lsort -real -index 1 [lmap {path entry} $margins {list $path [lindex $entry 0] [lindex $entry 1]}]]
+foreach entry [lrange $ranked 0 9] {
+    puts [format "margin %-36s %7.3f V at code %s" {*}$entry]
+}
+puts "devices checked: [llength $checked]"
+gazalf::figure op_margin_v [lindex $ranked 0 1]

@@ -1,0 +1,90 @@
+# Subcircuits of a SPICE netlist and the MOS devices under a top cell
+
+# Subcircuit name -> dict of ports and instance lines, all lower case. The
+# first definition of a name wins, as with a cell that replaces its own file.
+proc ::gazalf::spice_subckts {text} {
+    set lines {}
+    foreach line [split [string tolower $text] \n] {
+        set line [string trim $line]
+        if {[string match +* $line]} {
+            if {[llength $lines] == 0} {
+                error "spice_subckts: continuation line with nothing before it"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set subckts [dict create]
+    set current {}
+    foreach line $lines {
+        regsub {\s*[;$].*$} $line {} line
+        if {$line eq {} || [string match {\**} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                if {$current ne {}} {
+                    error "spice_subckts: .subckt $current is not closed"
+                }
+                set current [lindex $words 1]
+                set ports [lmap word [lrange $words 2 end] {
+                    if {[string match *=* $word]} break
+                    set word
+                }]
+                set body {}
+            }
+            .ends {
+                if {$current eq {}} {
+                    error "spice_subckts: .ends with no .subckt"
+                }
+                if {![dict exists $subckts $current]} {
+                    dict set subckts $current [dict create ports $ports lines $body]
+                }
+                set current {}
+            }
+            default {
+                if {$current ne {}} {
+                    lappend body $words
+                }
+            }
+        }
+    }
+    if {$current ne {}} {
+        error "spice_subckts: .subckt $current is not closed"
+    }
+    return $subckts
+}
+
+# One record for each MOS under cell: {path cell device gate model}. path is
+# the instance path from prefix, as ngspice names the device
+# (@n.PATH.nMODEL[...]), cell the subcircuit that holds it, gate its local
+# gate net.
+proc ::gazalf::mos_devices {subckts cell prefix {models {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}}} {
+    if {![dict exists $subckts $cell]} {
+        error "mos_devices: no subcircuit $cell"
+    }
+    set devices {}
+    foreach words [dict get $subckts $cell lines] {
+        set name [lindex $words 0]
+        if {![string match x* $name]} {
+            continue
+        }
+        set nodes [lmap word [lrange $words 1 end] {
+            if {[string match *=* $word]} break
+            set word
+        }]
+        set model [lindex $nodes end]
+        if {$model in $models} {
+            if {[llength $nodes] != 5} {
+                error "mos_devices: $cell/$name has [expr {[llength $nodes] - 1}] nodes, not 4"
+            }
+            lappend devices [list $prefix.$name $cell $name [lindex $nodes 1] $model]
+        } elseif {[dict exists $subckts $model]} {
+            lappend devices {*}[mos_devices $subckts $model $prefix.$name $models]
+        }
+    }
+    return $devices
+}
