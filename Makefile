@@ -4,6 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON_EXE := $(or $(PYTHON_EXE),/opt/eda/bin/python)
+export PYTHON_EXE
 
 LEAVES := ota bias tune_dac tune_servo range_driver
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)

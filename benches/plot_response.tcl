@@ -7,4 +7,4 @@ foreach range {1 0} {
     set dir [plot::run_dir $runs *range_$range]
     dict set curves $range [gazalf::diff_gain_db [file join $dir ac.raw]]
 }
-plot::ranges $png {Differential gain (dB)} $curves {set yrange [-100:20]}
+plot::ranges $png {Differential gain (dB)} $curves {-100 20}

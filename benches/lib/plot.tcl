@@ -1,9 +1,11 @@
-# Plots of the two ranges against frequency, drawn with gnuplot
+# Plots of the two ranges against frequency, drawn with KLayout
 
 lappend auto_path [file join [pwd] tcl]
 package require gazalf_meas
 
-namespace eval plot {}
+namespace eval plot {
+    variable script [file join [file dirname [file normalize [info script]]] plot.py]
+}
 
 # The one run folder under RUNS whose name matches PATTERN.
 proc plot::run_dir {runs pattern} {
@@ -15,31 +17,34 @@ proc plot::run_dir {runs pattern} {
 }
 
 # Draws to PNG one curve per range. CURVES is a dict from range (1, 0) to
-# {freqs values}; SETTINGS holds gnuplot lines beyond the common ones.
-proc plot::ranges {png ylabel curves {settings {}}} {
+# {freqs values}; YRANGE is {min max} in dB, or empty to fit the curves.
+proc plot::ranges {png ylabel curves {yrange {}}} {
     file mkdir [file dirname $png]
     set data [file rootname $png].dat
     set out [open $data w]
-    foreach range {1 0} {
+    foreach range {1 0} title {{range 1 (500 kHz)} {range 0 (100 kHz)}} {
+        puts $out "# $title"
         lassign [dict get $curves $range] freqs values
         foreach f $freqs v $values {
             puts $out "$f $v"
         }
-        puts $out "\n"
     }
     close $out
 
-    set gnuplot [open "|gnuplot" w]
-    puts $gnuplot "set terminal pngcairo size 800,500 font ',11'
-set output '$png'
-set logscale x
-set grid
-set xrange \[1e3:1e7\]
-$settings
-set xlabel 'Frequency (Hz)'
-set ylabel '$ylabel'
-set key bottom left
-plot '$data' index 0 with lines lw 2 title 'range 1 (500 kHz)', '' index 1 with lines lw 2 title 'range 0 (100 kHz)'"
-    close $gnuplot
-    file delete $data
+    set python /opt/eda/bin/python
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        set python $::env(PYTHON_EXE)
+    }
+    variable script
+    file delete $png
+    try {
+        exec $python $script $data $png $ylabel {*}$yrange >@ stdout 2>@ stderr
+    } on error message {
+        error "plot: $png not drawn: $message"
+    } finally {
+        file delete $data
+    }
+    if {![file exists $png] || [file size $png] == 0} {
+        error "plot: $python $script wrote no $png"
+    }
 }

@@ -79,8 +79,8 @@ Run the tests, the measurement helpers' tcltest cases and the whole sign-off:
     make test
 
 `make sweep-psrr` plots the PSRR from 1 kHz to 10 MHz at the typical corner
-to doc/plots/psrr.png. The plots need gnuplot (the Debian package
-gnuplot-nox).
+to doc/plots/psrr.png. The plots are drawn with KLayout, through its Python
+module in `$PYTHON_EXE` (by default /opt/eda/bin/python).
 
 ## Tools
 
