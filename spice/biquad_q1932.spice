@@ -5,9 +5,10 @@
 * R1: 6.0 k here, the 1 k source resistance makes up the 7.0 k
 XR1P inp xp vss rppd w=2.0u l=21.84u b=1 m=1
 XR1N inn xn vss rppd w=2.0u l=21.84u b=1 m=1
-* R2: 10.06 k, raised from 9.89 k to restore 3 dB against the OTA gain in place
-XR2P fbn xp vss rppd w=2.0u l=37.48u b=1 m=1
-XR2N fbp xn vss rppd w=2.0u l=37.48u b=1 m=1
+* R2: 10.11 k, raised from 9.89 k to restore 3 dB against the OTA gain in place
+* and to centre the gain between the slow and fast passives
+XR2P fbn xp vss rppd w=2.0u l=37.79u b=1 m=1
+XR2N fbp xn vss rppd w=2.0u l=37.79u b=1 m=1
 * R3: 9.76 k, 42% of the R3 conductance at code 8 (4.10 k in all, equal to G1 + G2)
 * The fixed part carries 42% so that the PMOS weighs little in THD at code 0, and
 * no more, so that the PMOS never falls below threshold there.

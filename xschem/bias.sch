@@ -30,12 +30,12 @@ C {sg13g2_pr/rppd.sym} 0 320 0 0 {name=R1 w=1u l=84.2u model=rppd body=vss spice
 C {lab_pin.sym} 0 290 0 0 {name=l8 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 0 350 0 0 {name=l9 sig_type=std_logic lab=pa}
 T {cascode bias: 20 uA x 22k = 0.44 V, 0.1 V over vdsat at fast} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=M3 l=2u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.8p as=5.3p pd=21.52u ps=32.12u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=M3 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=11.4p as=14.4p pd=62.28u ps=82.88u}
 C {lab_pin.sym} 20 450 0 1 {name=l10 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 20 510 0 1 {name=l11 sig_type=std_logic lab=vr}
 C {lab_pin.sym} -20 480 0 0 {name=l12 sig_type=std_logic lab=loop_i}
 C {lab_pin.sym} 20 480 0 1 {name=l13 sig_type=std_logic lab=vss}
-T {V-to-I follower: Vgs about 0.8 V at 20 uA} 120 460 0 0 0.2 0.2 {}
+T {V-to-I follower, wide for 0.1 V over vdsat at 3.0 V and -40 C} 120 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R10 w=1u l=28.75u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -30 0 0 {name=l14 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 500 30 0 0 {name=l15 sig_type=std_logic lab=ra1}
