@@ -83,18 +83,6 @@ XK2N b2n sel fbp vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 ad=0.68p as=0.68p pd=4.6
 XCLP0 outp vss biquad_q1932_row s=68.26u
 XCLN0 outn vss biquad_q1932_row s=68.26u
 
-* wire loads
-XWxp xp vss cparasitic C=150f
-XWxn xn vss cparasitic C=150f
-XWb1a b1a vss cparasitic C=300f
-XWb1b b1b vss cparasitic C=300f
-XWb2p b2p vss cparasitic C=40f
-XWb2n b2n vss cparasitic C=40f
-XWvgp vgp vss cparasitic C=30f
-XWvgn vgn vss cparasitic C=30f
-XWoutp outp vss cparasitic C=80f
-XWoutn outn vss cparasitic C=80f
-
 * the OTA: vgp on its plus input, so outn is the inverting output for half P
 Xota vgp vgn outp outn cmo cmi vcm ib vdd vss ota
 .ends biquad_q1932
