@@ -8,7 +8,7 @@ LEAVES := ota bias tune_dac tune_servo range_driver
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 
-.PHONY: all netlist unit signoff test sim-tt sweep-psrr clean
+.PHONY: all netlist unit signoff test sim-tt sweep-psrr layout lvs-netlist layout-plot clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -18,6 +18,25 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# drawn biquad_q1932: GDS from the Magic script, and its schematic for LVS, which
+# holds no wire loads and calls its own copy of the OTA
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/biquad_q1932.gds
+
+build/layout/biquad_q1932.gds: layout/biquad_q1932.tcl layout/cmim_unit.py layout/extblock.py
+	@mkdir -p build/layout
+	$(MAGIC) layout/biquad_q1932.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q '^biquad_q1932: ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^biquad_q1932: ' build/layout/magic.log
+
+lvs-netlist: build/lvs/biquad_q1932.spice
+
+build/lvs/biquad_q1932.spice: spice/biquad_q1932.spice build/netlist/ota.spice
+	@mkdir -p build/lvs
+	{ grep -v ' cparasitic ' spice/biquad_q1932.spice | sed 's/ ota$$/ ota_drawn/'; \
+	  grep -v ' cparasitic ' build/netlist/ota.spice | sed 's/^\.subckt ota /.subckt ota_drawn /'; } > $@
 
 # measurement helpers
 unit:
