@@ -33,6 +33,10 @@ build/layout/biquad_q1932.gds: layout/biquad_q1932.tcl layout/cmim_unit.py layou
 
 lvs-netlist: build/lvs/biquad_q1932.spice
 
+# picture of the drawn block
+layout-plot: build/layout/biquad_q1932.gds
+	klayout -zz -rd gds=$< -rd png=doc/plots/biquad_q1932_layout.png -r layout/plot_layout.py
+
 build/lvs/biquad_q1932.spice: spice/biquad_q1932.spice build/netlist/ota.spice
 	@mkdir -p build/lvs
 	{ grep -v ' cparasitic ' spice/biquad_q1932.spice | sed 's/ ota$$/ ota_drawn/'; \

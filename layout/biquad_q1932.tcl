@@ -58,9 +58,10 @@ set mim {
     C1   67.22 12 {xp xn}
     CB1  66.84 52 {xp b1a}
 }
-set columns 16
-set rows 10
+set columns 14
+set rows {8 5}
 set slot 72.0
+set clear 205
 
 # tables as dicts: name -> fields
 proc table {fields rows} {
@@ -474,15 +475,21 @@ set swap {xp xn xn xp b1a b1b b1b b1a b2p b2n b2n b2p vgp vgn vgn vgp fbn fbp fb
     outp outn outn outp inp inn inn inp}
 proc half {side text} { expr {$side eq "P" ? $text : [string map $::swap $text]} }
 
-# bank switches, keepers and the tune PMOS of one half
+# tune PMOS of one half, in its own NWell on vgp (vgn), beside the other half's
+proc tune {side ybase} {
+    set xl [expr {$side eq "P" ? -103 : 3}]
+    set xr [expr {$side eq "P" ? -3 : 103}]
+    set nf [lindex [dict get $::mos MTP] 3]
+    mos_row p [finger MTP] [lindex [dict get $::mos MTP] 2] $ybase [half $side "{MTP vtune xp vgp $nf}"] \
+        [half $side {xp vgp}] {vtune} {vtune} $xl $xr [half $side vgp]
+}
+
+# bank switches and keepers of one half
 proc side {side ybase} {
     set sign [expr {$side eq "P" ? -1 : 1}]
-    set xl [expr {$sign < 0 ? -215 : 145}]
-    set xr [expr {$sign < 0 ? -145 : 215}]
+    set xl [expr {$sign < 0 ? -195 : 125}]
+    set xr [expr {$sign < 0 ? -125 : 195}]
     set y $ybase
-    set y [mos_row p [finger MTP] 2 $y [half $side {{MTP vtune xp vgp 4}}] [half $side {xp vgp}] \
-        {vtune} {vtune} $xl $xr [half $side vgp]]
-    set y [expr {$y + 1.5}]
     set y [mos_row n [finger K1A K2P] 0.45 $y [half $side {{K1A sel b1a xp 1}}] [half $side {b1a xp}] \
         {sel} {sel} $xl $xr]
     set y [mos_row n [finger K1A K2P] 0.45 $y [half $side {{K2P sel b2p fbn 1}}] [half $side {b2p fbn}] \
@@ -518,8 +525,9 @@ proc mim_cell {side} {
 }
 
 # ---------------------------------------------------------------- floorplan
-# OTA in the middle, the rppd arrays above it, switches and keepers at the
-# sides, the channel of buses across the block, the MIM array on top.
+# OTA in the middle with the tune PMOS pair below it and the rppd arrays above
+# it, switches and keepers at the sides, the channel of buses across the block,
+# the MIM array on top.
 set ota_top [ota 0 0]
 set rs_box [res_array RS {- P N N P P N N P -} {P {outp vmid} N {outn vmid}} -115 [expr {$ota_top / 2}] top]
 
@@ -533,6 +541,8 @@ foreach name {R1 R2 R3} x {-20 0 20} ends {{P {inp xp} N {inn xn}} {P {fbn xp} N
 }
 set side_top [side P [expr {$ota_top - 40}]]
 side N [expr {$ota_top - 40}]
+tune P -20
+tune N -20
 set handoff [expr {max($side_top, [tcl::mathfunc::max {*}$rtops]) + 3}]
 
 # channel: one M3 bus for each net, across the block
@@ -566,19 +576,33 @@ foreach name {R1 R2 R3} x {-20 0 20} {
     }
 }
 foreach side {P N} sign {-1 1} {
-    foreach {net x w} {xn 212 2 xp 206 1 b1a 200 2 b2p 194 1 vgp 188 1 fbn 182 1 sel 176 1
-        sel_b 170 1 vdd 164 1 vss 158 1 vtune 152 1} {
+    foreach {net x w} {xn 192 2 xp 186 1 b1a 180 2 b2p 174 1 vgp 168 1 fbn 162 1 sel 156 1
+        sel_b 150 1 vdd 144 1 vss 138 1} {
         riser [half $side $net] [expr {$sign * $x}] $w
+    }
+    # the tune PMOS climbs past the OTA, outside its own trunks
+    foreach {net x} {xp 101 vgp 98 vtune 95} {
+        riser [half $side $net] [expr {$sign * $x}]
     }
 }
 
 # MIM array: P columns are the even ones, each mirrored by an odd N column.
+# Rows above the channel span the block; rows below it fill the outer columns
+# beside the devices. Slots are taken nearest the channel and the middle first.
+proc column_x {c} { expr {($c - ($::columns - 1) / 2.0) * $::slot} }
 set pcols {}
-for {set c 0} {$c < $columns} {incr c 2} { lappend pcols [list [expr {abs($c - ($columns - 1) / 2.0)}] $c] }
+for {set c 0} {$c < $columns} {incr c 2} { lappend pcols [list [expr {abs([column_x $c])}] $c] }
 set pcols [lmap entry [lsort -real -index 0 $pcols] {lindex $entry 1}]
+lassign $rows above below
 set slots {}
-for {set r 0} {$r < $rows} {incr r} { foreach c $pcols { lappend slots [list $r $c] } }
+for {set k 0} {$k < max($above, $below)} {incr k} {
+    if {$k < $above} { foreach c $pcols { lappend slots [list $k $c] } }
+    if {$k < $below} {
+        foreach c $pcols { if {abs([column_x $c]) - $slot / 2 >= $clear} { lappend slots [list [expr {-$k - 1}] $c] } }
+    }
+}
 set array0 [expr {$chan1 + 4}]
+set array1 [expr {$chan0 - 4}]
 set used 0
 dict for {name entry} $mim {
     lassign $entry side count plates
@@ -589,8 +613,9 @@ dict for {name entry} $mim {
         incr used
         foreach half {P N} col [list $c [expr {$columns - 1 - $c}]] {
             lassign [half $half $plates] upper lower
-            set xc [expr {($col - ($columns - 1) / 2.0) * $slot}]
-            set yc [expr {$array0 + ($r + 0.5) * $slot}]
+            set xc [column_x $col]
+            set yc [expr {$r >= 0 ? $array0 + ($r + 0.5) * $slot : $array1 + ($r + 0.5) * $slot}]
+            set group $col,[expr {$r >= 0 ? "up" : "down"}]
             if {$side <= 30} { place $cell $xc $yc } else { place $cell [expr {$xc - $side / 2}] [expr {$yc - $side / 2}] }
             set a [expr {$side / 2 + 0.6}]
             set t [expr {$side / 2 - 0.22}]
@@ -599,17 +624,22 @@ dict for {name entry} $mim {
             if {$side <= 30} { set centre($col,$upper) 1 }
             if {![info exists tops($col)] || $upper ni $tops($col)} { lappend tops($col) $upper }
             if {![info exists bottoms($col)] || $lower ni $bottoms($col)} { lappend bottoms($col) $lower }
+            dict lappend uppers $group $upper
+            dict lappend lowers $group $lower
         }
     }
 }
 
 # tracks: top plates on TopMetal2 at the column's outer side, bottom plates on
-# M4 under the units. A small unit sits in the middle of its slot, where the
-# first M4 track and a TopMetal2 track near the middle reach it; it is placed
-# first, so its bottom plate takes the first M4 track.
-foreach col [array names tops] {
-    set xc [expr {($col - ($columns - 1) / 2.0) * $slot}]
+# M4 under the units; a net keeps its place in the column on both sides of the
+# channel. A small unit sits in the middle of its slot, where the first M4 track
+# and a TopMetal2 track near the middle reach it; it is placed first, so its
+# bottom plate takes the first M4 track.
+dict for {group nets} $uppers {
+    lassign [split $group ,] col part
+    set xc [column_x $col]
     set sign [expr {$col % 2 == 0 ? -1 : 1}]
+    set window [expr {$part eq "up" ? [list from $chan0] : [list to $chan1]}]
     set i 0
     foreach net $tops($col) {
         if {[info exists centre($col,$net)]} {
@@ -618,13 +648,13 @@ foreach col [array names tops] {
             set x [expr {$xc + $sign * (29 - 6.8 * $i)}]
             incr i
         }
-        trunk $net $x width 4.8 layer 7 reach {3 6} from $chan0
+        if {$net in $nets} { trunk $net $x width 4.8 layer 7 reach {3 6} {*}$window }
     }
     set i 0
     foreach net $bottoms($col) {
         set x [expr {$xc - $sign * (5 + 5 * $i)}]
         incr i
-        trunk $net $x width 4 layer 4 reach {3 5} from $chan0 patch 8
+        if {$net in [dict get $lowers $group]} { trunk $net $x width 4 layer 4 reach {3 5} patch 8 {*}$window }
     }
 }
 
@@ -636,5 +666,7 @@ foreach net {inp inn outp outn fbp fbn cmo cmi vcm ib vtune sel sel_b vdd vss} {
 
 gds write $out/${top}_magic.gds
 exec klayout -zz -rd source=$out/${top}_magic.gds -rd target=$out/$top.gds -rd top=$top -r layout/extblock.py
-puts "$top: [expr {$width}] x [expr {$array0 + $rows * $slot}] um, $used MIM units in each half"
+select top cell
+lassign [box values] x0 y0 x1 y1
+puts [format "%s: %.1f x %.1f um, %d MIM units in each half" $top [expr {$x1 - $x0}] [expr {$y1 - $y0}] $used]
 quit -noprompt
