@@ -8,7 +8,7 @@ LEAVES := ota bias tune_dac tune_servo range_driver
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 
-.PHONY: all netlist unit signoff test sim-tt sweep-psrr layout lvs-netlist layout-plot clean
+.PHONY: all netlist unit signoff test sim-tt sweep-psrr layout lvs-netlist layout-rules layout-plot clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -33,6 +33,10 @@ build/layout/biquad_q1932.gds: layout/biquad_q1932.tcl layout/cmim_unit.py layou
 
 lvs-netlist: build/lvs/biquad_q1932.spice
 
+# LU.b and the space beside wide metal, measured on our own
+layout-rules: build/layout/biquad_q1932.gds
+	klayout -zz -rd gds=$< -r layout/rules.py
+
 # picture of the drawn block
 layout-plot: build/layout/biquad_q1932.gds
 	klayout -zz -rd gds=$< -rd png=doc/plots/biquad_q1932_layout.png -r layout/plot_layout.py
@@ -46,12 +50,13 @@ build/lvs/biquad_q1932.spice: spice/biquad_q1932.spice build/netlist/ota.spice
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist layout lvs-netlist
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run signoff/biquad_q1932.toml
 
-test: unit signoff
+test: unit layout-rules signoff
 
 # ac response at the typical corner in both ranges, plotted to doc/plots/response.png
 sim-tt: netlist

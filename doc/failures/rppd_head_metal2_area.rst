@@ -7,8 +7,8 @@ Seen
 
 Cause
   The kit generator's head pad is 0.36 um by 0.37 um, 0.133 um2, on a stripe
-  that narrow. Pads that take a link or a via met the rule, the others did
-  not.
+  that narrow. The six heads joined in pairs by an M2 link met the rule, the
+  other fourteen did not.
 
 Fix
   Every head pad of an rppd array is drawn 0.1 um longer, away from the body.

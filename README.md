@@ -63,9 +63,10 @@ THD of -70 dBc is missed at the slow corner, code 0, in the 500 kHz range
 slow and 1 at fast.
 
 The figures are on the schematic, with junction areas and estimated wire
-loads. The drawn biquad_q1932, the Verilog-A model and the runs at the
-crossings of the corners are not built yet. They are listed in
-signoff/pending, which CI prints.
+loads. biquad_q1932 is drawn and signed off on its own (signoff/biquad_q1932.toml,
+below), but the whole filter still simulates its schematic. The Verilog-A
+model and the runs at the crossings of the corners are not built yet. They
+are listed in signoff/pending, which CI prints.
 
 ## Use
 
@@ -78,13 +79,23 @@ Run the tests, the measurement helpers' tcltest cases and the whole sign-off:
 
     make test
 
-`make sweep-psrr` plots the PSRR from 1 kHz to 10 MHz at the typical corner
+Draw biquad_q1932 to build/layout/biquad_q1932.gds, write its schematic for
+LVS and sign the drawn stage off on its own (DRC, LVS and the phase margins
+of its two loops from its extraction):
+
+    make layout lvs-netlist
+    signoff run signoff/biquad_q1932.toml
+
+`make layout-rules` measures two of the kit's rules on the GDS with our own
+script (LU.b, and the space beside wide metal), and `make test` runs it too.
+`make layout-plot` draws doc/plots/biquad_q1932_layout.png. Layout needs
+Magic and KLayout. `make sweep-psrr` plots the PSRR from 1 kHz to 10 MHz at the typical corner
 to doc/plots/psrr.png. The plots need gnuplot (the Debian package
 gnuplot-nox).
 
 ## Tools
 
-The project needs ngspice 45, xschem, tclsh 8.6 with tcllib, GNU make, the
+The project needs ngspice 45, xschem, Magic, KLayout, tclsh 8.6 with tcllib, GNU make, the
 IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that
 judges every row of the specification from the project's testbenches. Only
 a run of `signoff run signoff/gazalf.toml` whose last line is SIGNOFF PASS is
@@ -98,10 +109,11 @@ uses and runs `make test`.
 |---|---|
 | xschem/ | leaf cells: ota, bias, tune_dac, tune_servo, range_driver |
 | spice/ | the three biquads and the top cell gazalf |
+| layout/ | the Magic script that draws biquad_q1932, and its KLayout helpers |
 | benches/ | ngspice testbenches and the Tcl command benches |
 | tcl/gazalf/ | measurement helpers (raw files, crossings, THD, noise, phase margin, trim search) |
-| tests/ | tcltest cases of the helpers, their input decks and the planted fault |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tcltest cases of the helpers, their input decks and the planted faults |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, one note for each design failure, plots |
 
 The leaf schematics and the biquad netlists were first typed out by short
