@@ -58,6 +58,9 @@ set mim {
     C1   67.22 12 {xp xn}
     CB1  66.84 52 {xp b1a}
 }
+
+# MIM array: columns, rows above and below the channel, slot pitch, and the
+# half width of the device area that the rows below the channel keep clear
 set columns 14
 set rows {8 5}
 set slot 72.0
@@ -117,10 +120,6 @@ proc stack {a b x0 y0 x1 y1} {
     }
 }
 
-# A vertical trunk at x joins every pin of its net that spans it, on the
-# layers that it may reach, and runs between the lowest and the highest of them.
-# Options: width, layer, reach (pin layers), from and to (a window in y), patch
-# (the longest via field along one crossing).
 # Vertical metal (and the pads that stacks leave on M2 and M4) of two nets
 # must never come close.
 set trunks {}
@@ -135,6 +134,10 @@ proc claim {net layer x0 y0 x1 y1} {
     lappend ::trunks [list $net $layer $x0 $y0 $x1 $y1]
 }
 
+# A vertical trunk at x joins every pin of its net that spans it, on the
+# layers that it may reach, and runs between the lowest and the highest of them.
+# Options: width, layer, reach (pin layers), from and to (a window in y), patch
+# (the longest via field along one crossing).
 proc trunk {net x args} {
     set o [dict merge {width 1.0 layer 4 reach {1 2 3 5 6} from -1e9 to 1e9 patch 1e9} $args]
     set layer [dict get $o layer]
@@ -207,6 +210,7 @@ proc mos_row {type width length ybase units straps top bottom xl xr {body ""}} {
     set total 0
     foreach u $units { set total [expr {$total + [lindex $u 4] * $pitch + 0.84}] }
     set x [expr {($xl + $xr - $total) / 2.0}]
+    if {$total > $xr - $xl} { error "a row of [expr {$total}] um does not fit in [expr {$xr - $xl}] um" }
 
     # straps
     set count [llength $straps]
@@ -296,16 +300,21 @@ proc sizes {total parts} {
     return $out
 }
 
-# Finger width of a row, checked against every device in it.
+# One device as a single unit of a row
+proc unit {name gate drain source} { list $name $gate $drain $source [lindex [dict get $::mos $name] 3] }
+
+# Finger width and length of a row, checked against every device in it.
 proc finger {args} {
-    set width ""
+    set first ""
     foreach name $args {
         lassign [dict get $::mos $name] type w l nf
-        set fw [expr {$w / double($nf)}]
-        if {$width ne "" && abs($fw - $width) > 1e-6} { error "$name has fingers of $fw um, not $width" }
-        set width $fw
+        set size [list [expr {$w / double($nf)}] $l]
+        if {$first ne "" && (abs([lindex $size 0] - [lindex $first 0]) > 1e-6 || $l != [lindex $first 1])} {
+            error "$name has fingers of $size um, not $first"
+        }
+        set first $size
     }
-    return $width
+    return $first
 }
 
 # ---------------------------------------------------------------- resistors
@@ -394,28 +403,25 @@ proc ota {cx ybase} {
     set xr [expr {$cx + 103}]
     set y $ybase
     set fw [finger MT MB MBP MBC MCT]
-    set y [mos_row n $fw 4 $y [list \
-        {MBP ib pb vss 1} {MB ib ib vss 1} {MT ib tail vss 40} {MBC ib pcas vss 1} {MCT ib ctail vss 2}] \
+    set y [mos_row n {*}$fw $y [list [unit MBP ib pb vss] [unit MB ib ib vss] [unit MT ib tail vss] \
+        [unit MBC ib pcas vss] [unit MCT ib ctail vss]] \
         {vss tail ib pb pcas ctail tail vss} {ib} {ib} $xl $xr]
 
     set fw [finger MD MNC]
-    set y [mos_row n $fw 4 $y {{MD ncin ncin tail 1} {MNC ncas ncas vss 1}} \
+    set y [mos_row n {*}$fw $y [list [unit MD ncin ncin tail] [unit MNC ncas ncas vss]] \
         {ncin tail ncas vss} {ncin} {ncas} $xl $xr]
 
     set fw [finger MKP MKN MC1 MC2 MCO]
-    lassign [sizes [lindex [dict get $::mos MKP] 3] 2] k0 k1
-    set y [mos_row n $fw 2 $y [list \
-        "MKP cmi sinkp vss $k0" "MKN cmi sinkn vss $k0" "MKN cmi sinkn vss $k1" "MKP cmi sinkp vss $k1" \
-        {MC1 vmid cda ctail 1} {MC2 vcm cdb ctail 1} {MC2 vcm cdb ctail 1} {MC1 vmid cda ctail 1} \
-        {MCO cmo cmo vss 1}] \
+    set y [mos_row n {*}$fw $y [list {*}[pair MKP {cmi sinkp vss} MKN {cmi sinkn vss} 4] \
+        {*}[pair MC1 {vmid cda ctail} MC2 {vcm cdb ctail} 4] [unit MCO cmo cmo vss]] \
         {vss sinkp sinkn ctail cda cdb cmo} {cmi vmid} {vcm cmo} $xl $xr]
 
     set fw [finger MNP MNN]
-    set y [mos_row n $fw 1 $y [pair MNP {ncas outp sinkp} MNN {ncas outn sinkn} 4] \
+    set y [mos_row n {*}$fw $y [pair MNP {ncas outp sinkp} MNN {ncas outn sinkn} 4] \
         {outp sinkp outn sinkn} {ncas} {ncas} $xl $xr]
 
     set fw [finger MXP MXN]
-    set y [mos_row n $fw 0.45 $y [pair MXP {ncin foldn dinp} MXN {ncin foldp dinn} 8] \
+    set y [mos_row n {*}$fw $y [pair MXP {ncin foldn dinp} MXN {ncin foldp dinn} 8] \
         {dinp foldn dinn foldp dinp foldn dinn foldp} {ncin} {ncin} $xl $xr]
 
     set fw [finger MIP MIN]
@@ -424,25 +430,25 @@ proc ota {cx ybase} {
     set nets {MIP {vgp dinp tail} MIN {vgn dinn tail}}
     foreach {a b} {MIP MIN MIN MIP} {
         set units [list $dummy {*}[pair $a [dict get $nets $a] $b [dict get $nets $b] 8 $half] $dummy]
-        set y [mos_row n $fw 0.45 $y $units {dinp tail dinn dinp tail dinn} {vgp} {vgn} $xl $xr]
+        set y [mos_row n {*}$fw $y $units {dinp tail dinn dinp tail dinn} {vgp} {vgn} $xl $xr]
     }
 
     set y [expr {$y + 2.0}]
     set fw [finger MCP MCN]
-    set y [mos_row p $fw 0.45 $y [pair MCP {pcas outp foldp} MCN {pcas outn foldn} 10] \
+    set y [mos_row p {*}$fw $y [pair MCP {pcas outp foldp} MCN {pcas outn foldn} 10] \
         {foldp outp foldn outn foldp outp foldn outn} {pcas} {pcas} $xl $xr]
 
     set fw [finger MSP MSN]
-    set y [mos_row p $fw 1 $y [pair MSP {pb foldp vdd} MSN {pb foldn vdd} 8] \
+    set y [mos_row p {*}$fw $y [pair MSP {pb foldp vdd} MSN {pb foldn vdd} 8] \
         {vdd foldp foldn vdd} {pb} {pb} $xl $xr]
 
     set fw [finger MPB MPX MPN ML1 ML2 MLM]
-    set y [mos_row p $fw 1 $y {{MPB pb pb vdd 2} {MPX pb ncin vdd 2} {MPN pb ncas vdd 2}
-        {ML1 cda cda vdd 2} {MLM cda cmo vdd 2} {ML2 cdb cdb vdd 2}} \
+    set y [mos_row p {*}$fw $y [list [unit MPB pb pb vdd] [unit MPX pb ncin vdd] [unit MPN pb ncas vdd] \
+        [unit ML1 cda cda vdd] [unit MLM cda cmo vdd] [unit ML2 cdb cdb vdd]] \
         {vdd pb ncin ncas cda cmo cdb} {pb} {cda cdb} $xl $xr]
 
     set fw [finger MPC]
-    set y [mos_row p $fw 1 $y {{MPC pcas pcas vdd 1}} {vdd pcas} {pcas} {pcas} $xl $xr]
+    set y [mos_row p {*}$fw $y [list [unit MPC pcas pcas vdd]] {vdd pcas} {pcas} {pcas} $xl $xr]
 
     # nets that stay inside the OTA, P half left of the middle
     foreach {net x w} {tail 0 3 dinp -5 2 dinn 5 2 foldn -10 2 foldp 10 2 sinkp -15 2 sinkn 15 2
@@ -479,8 +485,7 @@ proc half {side text} { expr {$side eq "P" ? $text : [string map $::swap $text]}
 proc tune {side ybase} {
     set xl [expr {$side eq "P" ? -103 : 3}]
     set xr [expr {$side eq "P" ? -3 : 103}]
-    set nf [lindex [dict get $::mos MTP] 3]
-    mos_row p [finger MTP] [lindex [dict get $::mos MTP] 2] $ybase [half $side "{MTP vtune xp vgp $nf}"] \
+    mos_row p {*}[finger MTP] $ybase [list [half $side [unit MTP vtune xp vgp]]] \
         [half $side {xp vgp}] {vtune} {vtune} $xl $xr [half $side vgp]
 }
 
@@ -490,14 +495,14 @@ proc side {side ybase} {
     set xl [expr {$sign < 0 ? -195 : 125}]
     set xr [expr {$sign < 0 ? -125 : 195}]
     set y $ybase
-    set y [mos_row n [finger K1A K2P] 0.45 $y [half $side {{K1A sel b1a xp 1}}] [half $side {b1a xp}] \
+    set y [mos_row n {*}[finger K1A K2P] $y [list [half $side [unit K1A sel b1a xp]]] [half $side {b1a xp}] \
         {sel} {sel} $xl $xr]
-    set y [mos_row n [finger K1A K2P] 0.45 $y [half $side {{K2P sel b2p fbn 1}}] [half $side {b2p fbn}] \
+    set y [mos_row n {*}[finger K1A K2P] $y [list [half $side [unit K2P sel b2p fbn]]] [half $side {b2p fbn}] \
         {sel} {sel} $xl $xr]
-    set y [mos_row n [finger S1AN S2PN] 0.45 $y [half $side {{S1AN sel_b b1a xn 20} {S2PN sel_b b2p vgp 4}}] \
+    set y [mos_row n {*}[finger S1AN S2PN] $y [half $side [list [unit S1AN sel_b b1a xn] [unit S2PN sel_b b2p vgp]]] \
         [half $side {b1a xn b2p vgp}] {sel_b} {sel_b} $xl $xr]
     set y [expr {$y + 1.5}]
-    set y [mos_row p [finger S1AP S2PP] 0.4 $y [half $side {{S1AP sel b1a xn 20} {S2PP sel b2p vgp 4}}] \
+    set y [mos_row p {*}[finger S1AP S2PP] $y [half $side [list [unit S1AP sel b1a xn] [unit S2PP sel b2p vgp]]] \
         [half $side {b1a xn b2p vgp}] {sel} {sel} $xl $xr]
     return $y
 }
