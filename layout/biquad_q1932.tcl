@@ -539,7 +539,7 @@ set rs_box [res_array RS {- P N N P P N N P -} {P {outp vmid} N {outn vmid}} -11
 set rbase [expr {$ota_top + 4}]
 set rtops {}
 foreach name {R1 R2 R3} x {-20 0 20} ends {{P {inp xp} N {inn xn}} {P {fbn xp} N {fbp xn}} {P {xp vgp} N {xn vgn}}} {
-    set stripe [expr {[lindex [dict get $res $name] 1] * 2}]
+    set stripe [lindex [dict get $res $name] 1]
     set box [res_array $name {- P N N P -} $ends $x [expr {$rbase + $stripe / 2 + 3}] top]
     lappend rtops [lindex $box 3]
     set rbox($name) $box
