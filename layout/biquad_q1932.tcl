@@ -169,6 +169,7 @@ proc trunk {net x args} {
         if {$lo < 4 && $hi > 4} { claim $net 4 $x0 $py0 $x1 $py1 }
         if {$lo < 2 && $hi > 2} { claim $net 2 $x0 $py0 $x1 $py1 }
         if {$lo < $hi} { stack $lo $hi $x0 $py0 $x1 $py1 }
+        if {[info exists ::bus($net)] && $l == 3 && [list $py0 $py1] eq $::bus($net)} { lappend ::landings($net) $x0 $x1 }
     }
     return [list $x0 $y0 $x1 $y1]
 }
@@ -663,10 +664,19 @@ dict for {group nets} $uppers {
     }
 }
 
-# ports at the left end of their buses
-foreach net {inp inn outp outn fbp fbn cmo cmi vcm ib vtune sel sel_b vdd vss} {
+# Each bus is cut back to the trunks that land on it, and a port is labelled
+# at the left end of its bus.
+foreach {net h} $buses {
     lassign $bus($net) y0 y1
-    label_port $net 3 $bx0 $y0 [expr {$bx0 + 2}] $y1
+    set left [expr {[tcl::mathfunc::min {*}$landings($net)] - 1}]
+    set right [expr {[tcl::mathfunc::max {*}$landings($net)] + 1}]
+    box values [grid $bx0] [grid $y0] [grid $left] [grid $y1]
+    erase metal3
+    box values [grid $right] [grid $y0] [grid $bx1] [grid $y1]
+    erase metal3
+    if {$net in {inp inn outp outn fbp fbn cmo cmi vcm ib vtune sel sel_b vdd vss}} {
+        label_port $net 3 $left $y0 [expr {$left + 2}] $y1
+    }
 }
 
 gds write $out/${top}_magic.gds
