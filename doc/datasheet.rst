@@ -159,6 +159,84 @@ corners have not been run.
      - 81.2 deg (fast)
 
 
+Drawn stage 1
+-------------
+
+biquad_q1932 is drawn by layout/biquad_q1932.tcl (``make layout``) and signed
+off on its own by signoff/biquad_q1932.toml: DRC in the kit's deck, LVS
+against its schematic without wire loads, and the phase margins of its two
+loops from its extraction, with stages 2 and 3 and the references as
+schematics. The P half is drawn on the left and the N half, its mirror
+image, on the right.
+
+The OTA sits in the middle, with its input pair in common centroid (ABBA
+over BAAB, in two rows, with dummies at the row ends) and its other pairs
+interdigitated. R1, R2 and R3 are three rppd arrays above it, each with the
+stripes of both halves in the order P N N P and a dummy at each end. Each
+bend of the schematic is a metal link between two straight stripes, and
+each stripe is drawn longer by the length that keeps the model's resistance
+(1.04 um for the 2 um stripes). The tune PMOS pair sits side by side below
+the OTA, each half in its own NWell, and the bank gates and keepers at the
+sides. A channel of M3 buses crosses the block, with the MIM array above it
+and, beside the devices, below it. P and N columns of the array alternate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Size
+     - 1006 um x 1030 um (1.04 mm2)
+   * - MIM
+     - 658,450 um2 in 146 units of 66.8 to 69.3 um and 2 of 18 um
+   * - Wiring capacitance, all nets
+     - 20.7 pF (bottom plates of the banks to substrate, 3.6 pF on each of b1a and b1b)
+
+The kit recommends at most 174,800 um2 of MIM on a whole chip (MIM.gR), and
+the stage alone holds nearly four times that. The row stands in
+signoff/pending. Every other rule of the kit's deck is met, and
+``make layout-rules`` measures LU.b and the space beside wide metal on the
+GDS with a script of our own.
+
+.. list-table:: Phase margins of the drawn stage, from its extraction
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Differential loop
+     - Common-mode loop
+   * - tt
+     - 100 kHz
+     - 67.8 deg
+     - 87.7 deg
+   * - tt
+     - 500 kHz
+     - 81.7 deg
+     - 85.0 deg
+   * - slow
+     - 100 kHz
+     - 65.9 deg
+     - 88.2 deg
+   * - slow
+     - 500 kHz
+     - 80.9 deg
+     - 85.7 deg
+   * - fast
+     - 100 kHz
+     - 68.2 deg
+     - 87.1 deg
+   * - fast
+     - 500 kHz
+     - 82.3 deg
+     - 84.2 deg
+
+The row pm_drawn asks for 45 deg; the worst is 65.9 deg (slow, 100 kHz).
+
+.. figure:: plots/biquad_q1932_layout.png
+
+   biquad_q1932 as drawn: the MIM array (yellow) above and beside the OTA,
+   the channel of buses across the block (``make layout-plot``).
+
 Curves
 ------
 
@@ -175,7 +253,8 @@ Curves
 Not yet characterised
 ---------------------
 
-Every figure here is from the schematic, with junction areas from each
-device's finger layout and estimated wire loads. The drawn biquad_q1932 and
-its extraction, the Verilog-A model and its code sweep, and the block runs at
-the crossings of the corners are not built or run yet.
+Every figure here but those of the drawn stage 1 is from the schematic, with
+junction areas from each device's finger layout and estimated wire loads.
+The whole filter does not simulate the extraction of stage 1 yet. The
+Verilog-A model and its code sweep, and the block runs at the crossings of
+the corners are not built or run yet.
