@@ -10,7 +10,7 @@ LEAVES := ota bias tune_dac tune_servo range_driver
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 
-.PHONY: all netlist unit rules-test signoff test sim-tt sweep-psrr layout lvs-netlist layout-rules layout-plot crossings clean
+.PHONY: all netlist unit rules-test signoff test sim-tt sweep-psrr layout lvs-netlist extract layout-rules layout-plot crossings clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -35,6 +35,13 @@ build/layout/biquad_q1932.gds: layout/biquad_q1932.tcl layout/cmim_unit.py layou
 
 lvs-netlist: build/lvs/biquad_q1932.spice
 
+# the drawn stage's extraction with its fingers merged, which every simulation uses
+extract: build/extracted/biquad_q1932_merged.spice
+
+build/extracted/biquad_q1932_merged.spice: build/layout/biquad_q1932.gds build/lvs/biquad_q1932.spice layout/merge_fingers.tcl
+	signoff extract signoff/biquad_q1932.toml biquad_q1932 -D merged= --to build/extracted/magic
+	tclsh layout/merge_fingers.tcl build/extracted/magic/biquad_q1932.spice $@
+
 # LU.b and the space beside wide metal, measured on our own
 layout-rules: build/layout/biquad_q1932.gds
 	$(PYTHON_EXE) layout/rulecheck.py $< biquad_q1932
@@ -58,7 +65,7 @@ rules-test:
 	  { echo "$(PYTHON_EXE) cannot import klayout.db, which layout/rulecheck.py needs"; exit 1; }
 	$(PYTHON_EXE) -m unittest -v tests/test_rulecheck.py
 
-signoff: netlist layout lvs-netlist
+signoff: netlist layout lvs-netlist extract
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	signoff run $(CONFIG)

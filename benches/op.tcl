@@ -3,19 +3,20 @@ source [file join [file dirname [info script]] lib bench.tcl]
 
 # Switches, triode devices and start-up are left out: the DAC tree and its
 # inverters, the range driver, the bank gates, keepers and tune PMOS (gates on
-# sel, sel_b or vtune), the servo's replica and the bias start-up.
+# sel, sel_b or vtune), the servo's replica and the bias start-up, and the
+# drawn stage's dummies (drain on source).
 set skip_cells {tune_dac range_driver}
 set skip_gates {sel sel_b vtune}
 set skip_devices {tune_servo {xm20 xm21 xm22 xm23} bias {xm80 xm81 xm82}}
 
 set checked {}
 foreach device [gazalf::mos_devices [bench::subckts] gazalf xdut] {
-    lassign $device path cell name gate model
-    if {$cell in $skip_cells || $gate in $skip_gates
+    lassign $device path cell name drain gate source model
+    if {$cell in $skip_cells || $gate in $skip_gates || $drain eq $source
             || ([dict exists $skip_devices $cell] && $name in [dict get $skip_devices $cell])} {
         continue
     }
-    lappend checked "@n.$path.n$model\[vsat\]"
+    lappend checked "@n.$path.n$model"
 }
 if {[llength $checked] < 50} {
     error "op: only [llength $checked] devices found to check"
@@ -24,24 +25,29 @@ if {[llength $checked] < 50} {
 set control ".control\n"
 foreach code {0 8 15} {
     append control "alterparam code=$code\nreset\nop\necho code $code\n"
-    foreach vector $checked {
-        append control "print $vector\n"
+    foreach device $checked {
+        append control "print $device\[vds\]\nprint $device\[vdss\]\n"
     }
 }
 append control "echo bench_done\n.endc"
 bench::deck op $bench::temp [dict create code 8] "[bench::signal_lines]\n$control"
 bench::run op
 
-# margin of each device, worst over the codes
+# margin of each device, worst over the codes. An extracted device may have
+# its drain and source the other way round, so vds counts by its size.
 set margins [dict create]
 set code {}
 foreach line [split [bench::read_file [file join $bench::dir op.log]] \n] {
     if {[regexp {^code (\d+)$} $line -> code]} {
         continue
     }
-    if {[regexp {^@n\.(\S+)\.nsg13\w+\[vsat\] = (\S+)$} $line -> path value]} {
-        if {![dict exists $margins $path] || $value < [lindex [dict get $margins $path] 0]} {
-            dict set margins $path [list $value $code]
+    if {[regexp {^@n\.(\S+)\.nsg13\w+\[(vds|vdss)\] = (\S+)$} $line -> path what value]} {
+        set $what $value
+        if {$what eq "vdss"} {
+            set value [expr {abs($vds) - $vdss}]
+            if {![dict exists $margins $path] || $value < [lindex [dict get $margins $path] 0]} {
+                dict set margins $path [list $value $code]
+            }
         }
     }
 }

@@ -12,8 +12,8 @@ set mos {
     MBP  n 20    4    1
     MBC  n 20    4    1
     MCT  n 40    4    2
-    MD   n 5     4    1
-    MNC  n 5     4    1
+    MD   n 20    8    4
+    MNC  n 5     8    1
     MNP  n 60    1    6
     MNN  n 60    1    6
     MKP  n 70    2    7
@@ -29,10 +29,10 @@ set mos {
     ML1  p 20    1    2
     ML2  p 20    1    2
     MLM  p 20    1    2
-    MPC  p 5     1    1
+    MPC  p 2.5   1    1
     MCP  p 300   0.45 15
     MCN  p 300   0.45 15
-    MTP  p 27.3  2    4
+    MTP  p 56    4    4
     S1AN n 200   0.45 20
     S1AP p 200   0.4  20
     S2PN n 40    0.45 4
@@ -44,8 +44,8 @@ set mos {
 # rppd: width, length of one stripe in the schematic, bends
 set res {
     R1   2.0 21.84 1
-    R2   2.0 37.48 1
-    R3   2.0 42.06 1
+    R2   2.0 37.79 1
+    R3   2.0 36.46 1
     RS   0.5 194.5 3
 }
 
@@ -55,7 +55,7 @@ set mim {
     C2   69.27 1  {vgp fbn}
     CL   68.26 4  {outp vss}
     CB2  68.79 4  {fbn b2p}
-    C1   67.22 12 {xp xn}
+    C1   66.92 12 {xp xn}
     CB1  66.84 52 {xp b1a}
 }
 
@@ -547,8 +547,8 @@ foreach name {R1 R2 R3} x {-20 0 20} ends {{P {inp xp} N {inn xn}} {P {fbn xp} N
 }
 set side_top [side P [expr {$ota_top - 40}]]
 side N [expr {$ota_top - 40}]
-tune P -20
-tune N -20
+tune P -28
+tune N -28
 set handoff [expr {max($side_top, [tcl::mathfunc::max {*}$rtops]) + 3}]
 
 # channel: one M3 bus for each net, across the block

@@ -17,19 +17,19 @@ XR3N xn vgn vss rppd w=1.0u l=66.88u b=1 m=1
 XMTP xp vtune vgp vgp sg13_hv_pmos w=15.9u l=4u ng=2 m=1 ad=3.021p as=5.406p pd=16.66u ps=33.16u
 XMTN xn vtune vgn vgn sg13_hv_pmos w=15.9u l=4u ng=2 m=1 ad=3.021p as=5.406p pd=16.66u ps=33.16u
 
-* C1: 15.20 p floating, C1/C2 raised 3% for 1.5% more Q, which the end codes lose
+* C1: 15.09 p floating, C1/C2 raised 1.5% for 0.75% more Q, which the end codes lose
 * the two halves are placed with opposite plates on xp so the bottom-plate load is symmetric
-XC1A0 xp xn cap_cmim w=71.13u l=71.13u m=1
-XC1B0 xn xp cap_cmim w=71.13u l=71.13u m=1
-* C2: 6.05 p per side, bottom plate on the driven feedback end
-XC2P0 vgp fbn cap_cmim w=63.48u l=63.48u m=1
-XC2N0 vgn fbp cap_cmim w=63.48u l=63.48u m=1
+XC1A0 xp xn cap_cmim w=70.87u l=70.87u m=1
+XC1B0 xn xp cap_cmim w=70.87u l=70.87u m=1
+* C2: 6.10 p per side, bottom plate on the driven feedback end
+XC2P0 vgp fbn cap_cmim w=63.72u l=63.72u m=1
+XC2N0 vgn fbp cap_cmim w=63.72u l=63.72u m=1
 
 * low-range banks, connected when sel is low
-* C1 bank: two mirrored branches of 31.9 p, ratio 4.200 instead of 4 to make up for the off-bank
+* C1 bank: two mirrored branches of 31.7 p, ratio 4.200 instead of 4 to make up for the off-bank
 * parasitics in the high range and the gate resistance in the low range
-XCB1A0 xp b1a biquad_q0707_row s=72.88u
-XCB1B0 xn b1b biquad_q0707_row s=72.88u
+XCB1A0 xp b1a biquad_q0707_row s=72.61u
+XCB1B0 xn b1b biquad_q0707_row s=72.61u
 * C1 bank gates: node x swings a tenth of the output, so a small gate stays linear
 XS1AN b1a sel_b xn vss sg13_hv_nmos w=40u l=0.45u ng=4 m=1 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 XS1AP b1a sel xn vdd sg13_hv_pmos w=40u l=0.4u ng=4 m=1 ad=7.6p as=10.6p pd=41.52u ps=62.12u
@@ -38,10 +38,10 @@ XS1BP b1b sel xp vdd sg13_hv_pmos w=40u l=0.4u ng=4 m=1 ad=7.6p as=10.6p pd=41.5
 * keepers: a minimum NMOS shorts each off bank across its own plates so it never floats
 XK1A b1a sel xp vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XK1B b1b sel xn vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* C2 bank: 24.54 p per side, ratio 4.054, the C1/C2 bank ratios
+* C2 bank: 24.72 p per side, ratio 4.054, the C1/C2 bank ratios
 * give back in the 100 kHz range half of the Q raised above
-XCB2P0 fbn b2p biquad_q0707_row s=63.90u
-XCB2N0 fbp b2n biquad_q0707_row s=63.90u
+XCB2P0 fbn b2p biquad_q0707_row s=64.14u
+XCB2N0 fbp b2n biquad_q0707_row s=64.14u
 * C2 bank gates sit on the virtual ground, where the swing is smallest
 XS2PN b2p sel_b vgp vss sg13_hv_nmos w=20u l=0.45u ng=2 m=1 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 XS2PP b2p sel vgp vdd sg13_hv_pmos w=20u l=0.4u ng=2 m=1 ad=3.8p as=6.8p pd=20.76u ps=41.36u

@@ -19,14 +19,15 @@ XR3N xn vgn vss rppd w=2.0u l=36.46u b=1 m=1
 XMTP xp vtune vgp vgp sg13_hv_pmos w=56u l=4u ng=4 m=1 ad=10.64p as=14.84p pd=57.52u ps=86.12u
 XMTN xn vtune vgn vgn sg13_hv_pmos w=56u l=4u ng=4 m=1 ad=10.64p as=14.84p pd=57.52u ps=86.12u
 
-* C1: 162.9 p floating, raised with C1/C2 to put Q back against the finite OTA gain
+* C1: 161.4 p floating, raised with C1/C2 to put Q back against the finite OTA gain,
+* less the 2.9 pF that the drawn x nodes carry to ground on each side
 * the two halves are placed with opposite plates on xp so the bottom-plate load is symmetric
-XC1A0 xp xn biquad_q1932_row s=67.22u
-XC1A1 xp xn biquad_q1932_row s=67.22u
-XC1A2 xp xn biquad_q1932_row s=67.22u
-XC1B0 xn xp biquad_q1932_row s=67.22u
-XC1B1 xn xp biquad_q1932_row s=67.22u
-XC1B2 xn xp biquad_q1932_row s=67.22u
+XC1A0 xp xn biquad_q1932_row s=66.92u
+XC1A1 xp xn biquad_q1932_row s=66.92u
+XC1A2 xp xn biquad_q1932_row s=66.92u
+XC1B0 xn xp biquad_q1932_row s=66.92u
+XC1B1 xn xp biquad_q1932_row s=66.92u
+XC1B2 xn xp biquad_q1932_row s=66.92u
 * C2: 7.21 p per side, bottom plate on the driven feedback end
 XC2P0 vgp fbn cap_cmim w=69.27u l=69.27u m=1
 XC2N0 vgn fbp cap_cmim w=69.27u l=69.27u m=1

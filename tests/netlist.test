@@ -51,9 +51,9 @@ test devices-1.1 {paths through both levels, in order} -body {
     }
 } -result {xdut.xone.xm1 xdut.xone.xm2 xdut.xtwo.xm1 xdut.xtwo.xm2 xdut.xm9}
 
-test devices-1.2 {cell, name, gate and model of a device} -body {
+test devices-1.2 {cell, name, nets and model of a device} -body {
     lindex [gazalf::mos_devices [gazalf::spice_subckts $two_levels] outer xdut] 1
-} -result {xdut.xone.xm2 inner xm2 b sg13_hv_pmos}
+} -result {xdut.xone.xm2 inner xm2 a b vdd sg13_hv_pmos}
 
 test devices-1.3 {resistors are left out} -body {
     llength [gazalf::mos_devices [gazalf::spice_subckts $two_levels] inner x]

@@ -52,12 +52,12 @@ C {lab_pin.sym} -620 250 0 0 {name=l22 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -580 220 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -580 250 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {1 ib for the nmos cascode bias} -660 295 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 400 0 0 {name=MNC l=4u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.85p as=0.85p pd=5.68u ps=5.68u}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 400 0 0 {name=MNC l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.7p as=1.7p pd=10.68u ps=10.68u}
 C {lab_pin.sym} -580 370 0 1 {name=l25 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} -620 400 0 0 {name=l26 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} -580 430 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -580 400 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {eighth width keeps the CMFB sinks 0.1 V over vdsat} -660 445 0 0 0.20 0.20 {}
+T {eighth of MB in W/L keeps the CMFB sinks 0.1 V over vdsat} -660 445 0 0 0.20 0.20 {}
 T {input pair} -360 -780 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -650 0 0 {name=MXP l=0.45u w=1440u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=273.6p as=282.6p pd=1458u ps=1519u}
 C {lab_pin.sym} -280 -680 0 1 {name=l29 sig_type=std_logic lab=foldn}
@@ -95,12 +95,12 @@ C {lab_pin.sym} -320 100 0 0 {name=l50 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -280 70 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 100 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {1 ib for the input cascode bias} -360 145 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 250 0 0 {name=MD l=4u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.28p as=4.08p pd=12.76u ps=25.36u}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 250 0 0 {name=MD l=8u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.8p as=5.3p pd=21.52u ps=32.12u}
 C {lab_pin.sym} -280 220 0 1 {name=l53 sig_type=std_logic lab=ncin}
 C {lab_pin.sym} -320 250 0 0 {name=l54 sig_type=std_logic lab=ncin}
 C {lab_pin.sym} -280 280 0 1 {name=l55 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -280 250 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {diode on the tail, pair vds tracks vgs with 0.1 V over vdsat in stage 3} -360 295 0 0 0.20 0.20 {}
+T {diode on the tail, pair vds tracks vgs with 0.1 V over vdsat in stage 3; L as MNC to share its row} -360 295 0 0 0.20 0.20 {}
 T {fold and output} -60 -780 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=MSP l=1u w=520u ng=52 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=98.8p as=101.8p pd=539.8u ps=560.4u}
 C {lab_pin.sym} 20 -470 0 1 {name=l57 sig_type=std_logic lab=foldp}

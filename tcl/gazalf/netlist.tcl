@@ -58,10 +58,10 @@ proc ::gazalf::spice_subckts {text} {
     return $subckts
 }
 
-# One record for each MOS under cell: {path cell device gate model}. path is
-# the instance path from prefix, as ngspice names the device
-# (@n.PATH.nMODEL[...]), cell the subcircuit that holds it, gate its local
-# gate net.
+# One record for each MOS under cell: {path cell device drain gate source
+# model}. path is the instance path from prefix, as ngspice names the device
+# (@n.PATH.nMODEL[...]), cell the subcircuit that holds it, and the nets are
+# local to that subcircuit.
 proc ::gazalf::mos_devices {subckts cell prefix {models {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}}} {
     if {![dict exists $subckts $cell]} {
         error "mos_devices: no subcircuit $cell"
@@ -81,7 +81,7 @@ proc ::gazalf::mos_devices {subckts cell prefix {models {sg13_hv_nmos sg13_hv_pm
             if {[llength $nodes] != 5} {
                 error "mos_devices: $cell/$name has [expr {[llength $nodes] - 1}] nodes, not 4"
             }
-            lappend devices [list $prefix.$name $cell $name [lindex $nodes 1] $model]
+            lappend devices [list $prefix.$name $cell $name {*}[lrange $nodes 0 2] $model]
         } elseif {[dict exists $subckts $model]} {
             lappend devices {*}[mos_devices $subckts $model $prefix.$name $models]
         }
