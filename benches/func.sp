@@ -15,7 +15,10 @@ let period = 1 / ftone
 let tstop = tsettle + 6 * period
 let tstep = period / 200
 let tfrom = tstop - 2 * period
-tran $&tstep $&tstop 0 $&tstep
+* Steps capped at a quarter of tstep during the ramp too: with tstep alone
+* the 100 kHz range stopped on 'timestep too small' at 0.9 V of supply.
+let tmax = tstep / 4
+tran $&tstep $&tstop 0 $&tmax
 let vd = v(outp) - v(outn)
 let vc = (v(outp) + v(outn)) / 2
 meas tran vd_max max vd from=$&tfrom to=$&tstop

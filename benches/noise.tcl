@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] lib bench.tcl]
 
 set range $env(SIGNOFF_RANGE)
 set fnom [bench::fnom $range]
-set code [lindex [bench::trim_search] 0]
+set code [bench::trim_code]
 
 # The differential input comes from one source through an ideal balun, so
 # inoise is referred to the differential input.

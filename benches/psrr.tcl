@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 
 set range $env(SIGNOFF_RANGE)
-set code [lindex [bench::trim_search] 0]
+set code [bench::trim_code]
 
 set from_input [bench::signal_lines]
 set from_supply [string map [list {Vdd vdd 0 {vdd}} {Vdd vdd 0 DC {vdd} AC 1} { AC 0.5} {} { AC -0.5} {}] $from_input]

@@ -4,13 +4,13 @@ source [file join [file dirname [info script]] lib bench.tcl]
 set range $env(SIGNOFF_RANGE)
 set fnom [bench::fnom $range]
 
-# search in the high range, once for both ranges
-lassign [bench::trim_search] code search_cutoffs
-
-# every code in this range at 27 C
+# The code is searched in the high range and serves both ranges. In the high
+# range the sweep of every code is that search, and in the low range the
+# code is found by bisection beside the low range's own sweep.
 if {$range} {
-    set cutoffs $search_cutoffs
+    lassign [bench::trim_search] code cutoffs
 } else {
+    set code [bench::trim_code]
     bench::run [bench::code_sweep sweep $range 27]
     set cutoffs [bench::sweep_cutoffs sweep]
 }

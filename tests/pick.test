@@ -129,4 +129,40 @@ test figure-1.5 {name with a space} -body {
     gazalf::figure "gain db" 1.0
 } -returnCodes error -match glob -result {figure: name *}
 
+# Bisection against the full search
+set rising {395e3 408e3 421e3 434e3 447e3 460e3 473e3 487e3 501e3 518e3 535e3 553e3 572e3 591e3 611e3 631e3}
+proc cutoff_of {list code} { lindex $list $code }
+set all_codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+
+test bisect-1.1 {same code as the full search, over a range of targets} -body {
+    set differ {}
+    foreach target {300e3 395e3 401e3 402e3 500e3 501e3 509e3 510e3 600e3 631e3 700e3} {
+        set full [gazalf::trim_pick $all_codes $rising $target]
+        lassign [gazalf::trim_bisect [list cutoff_of $rising] $all_codes $target] fast -
+        if {$full != $fast} {lappend differ "$target: $full $fast"}
+    }
+    set differ
+} -result {}
+
+test bisect-1.2 {nearest below and above the target, both orders} -body {
+    list [lindex [gazalf::trim_bisect [list cutoff_of $rising] $all_codes 503e3] 0] \
+        [lindex [gazalf::trim_bisect [list cutoff_of $rising] $all_codes 516e3] 0]
+} -result {8 9}
+
+test bisect-1.3 {asks for at most six codes} -body {
+    lindex [gazalf::trim_bisect [list cutoff_of $rising] $all_codes 500e3] 1
+} -match regexp -result {^[2-6]$}
+
+test bisect-1.4 {a tie goes to the lower code} -body {
+    lindex [gazalf::trim_bisect [list cutoff_of {100 200 300}] {0 1 2} 250] 0
+} -result 1
+
+test bisect-2.1 {a cutoff that is no number fails} -body {
+    gazalf::trim_bisect [list cutoff_of {100 nan 300}] {0 1 2} 150
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test bisect-2.2 {no codes fail} -body {
+    gazalf::trim_bisect [list cutoff_of {}] {} 150
+} -returnCodes error -match glob -result {*no codes*}
+
 cleanupTests

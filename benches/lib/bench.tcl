@@ -138,3 +138,23 @@ proc bench::trim_search {} {
     for {set code 0} {$code < 16} {incr code} {lappend codes $code}
     return [list [gazalf::trim_pick $codes $cutoffs [fnom 1]] $cutoffs]
 }
+
+# The cutoff of one code at 27 C in the high range, from a run of its own
+proc bench::probe_cutoff {code} {
+    set name probe_c$code
+    deck $name 27 [dict create range 1 code $code] "[signal_lines]\n.control\nsave outp outn\n[ac_lines $name]echo bench_done\n.endc"
+    run $name
+    lassign [gain_db $name.raw] freqs gain
+    gazalf::f3db $freqs $gain
+}
+
+# The trim code alone, by bisection: five runs or so in place of the sixteen
+# codes of trim_search, for the benches that need only the code.
+proc bench::trim_code {} {
+    set codes {}
+    for {set code 0} {$code < 16} {incr code} {lappend codes $code}
+    lassign [gazalf::trim_bisect bench::probe_cutoff $codes [fnom 1]] code asked
+    puts "trim code $code from $asked runs"
+    return $code
+}
+

@@ -78,3 +78,43 @@ proc ::gazalf::figure {name value {fmt %.6g}} {
     }
     puts "$name = [format $fmt $value]"
 }
+
+
+# The code that trim_pick would choose, found by bisection for cutoffs that
+# rise with the code, which the trim bench checks (tune_monotonic). cutoff is
+# a command prefix that returns the cutoff of the code appended to it, and
+# each code is asked for once at most. Returns the code and the number of
+# codes asked for.
+proc ::gazalf::trim_bisect {cutoff codes target} {
+    check_numbers trim_bisect "target" [list $target]
+    set count [llength $codes]
+    if {$count == 0} {
+        error "trim_bisect: no codes"
+    }
+    set known [dict create]
+
+    # first index whose cutoff reaches the target
+    set lo 0
+    set hi $count
+    while {$lo < $hi} {
+        set middle [expr {($lo + $hi) / 2}]
+        if {[BisectCutoff $cutoff $codes known $middle] < $target} {
+            set lo [expr {$middle + 1}]
+        } else {
+            set hi $middle
+        }
+    }
+    set candidates [lsort -integer -unique [list [expr {max($lo - 1, 0)}] [expr {min($lo, $count - 1)}]]]
+    set fcs [lmap index $candidates {BisectCutoff $cutoff $codes known $index}]
+    list [trim_pick [lmap index $candidates {lindex $codes $index}] $fcs $target] [dict size $known]
+}
+
+proc ::gazalf::BisectCutoff {cutoff codes var index} {
+    upvar 1 $var known
+    if {![dict exists $known $index]} {
+        set value [{*}$cutoff [lindex $codes $index]]
+        check_numbers trim_bisect "cutoffs" [list $value]
+        dict set known $index $value
+    }
+    dict get $known $index
+}
