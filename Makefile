@@ -74,14 +74,19 @@ signoff: netlist layout lvs-netlist extract
 test: unit rules-test layout-rules signoff
 
 # ac response at the typical corner in both ranges, plotted to doc/plots/response.png
-sim-tt: netlist
+sim-tt: netlist layout lvs-netlist extract
 	signoff sim $(CONFIG) ac --corner tt
 	tclsh benches/plot_response.tcl build/signoff/gazalf.sim.ac/spec/ac doc/plots/response.png
 
 # PSRR from 1 kHz to 10 MHz at the typical corner, at the trimmed code
-sweep-psrr: netlist
+sweep-psrr: netlist layout lvs-netlist extract
 	signoff sim $(CONFIG) psrr --corner tt
 	tclsh benches/plot_psrr.tcl build/signoff/gazalf.sim.psrr/spec/psrr doc/plots/psrr.png
+
+# trim, stab and op at the crossings of the corners, outside CI
+CROSSINGS := ff_3v0_hot,ss_3v0_cold_fast_passives,ff_3v6_hot_slow_passives,sf,fs
+crossings: netlist layout lvs-netlist extract
+	signoff sim benches/crossings.toml trim stab op --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 clean:
 	rm -rf build

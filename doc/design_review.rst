@@ -5,7 +5,9 @@ Each row is a fault found in the plan by working a concrete case through it,
 with the fix that went into the design and the testbench or run that holds it.
 R1 to R8 were found before design. R9 to R11 came from a second reading of the
 plan, and R12 from the first simulations of the whole filter, where it changed
-the plan's split of R3.
+the plan's split of R3. L1 to L7 came from a review of the first landing,
+which ran its benches at the corners and crossings, with mismatch samples and
+operating-point decks.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +119,65 @@ the plan's split of R3.
        lifted by 0.11 V, so the PMOS has about 0.08 V of overdrive at code 0
        and under 0.5 V at code 15. The cutoff at every code is unchanged.
      - thd at codes 0, 8 and 15 in both ranges at every corner
+   * - L1
+     - Slow corner, 500 kHz, six mismatch samples of the trim: the untrimmed
+       error spread from -19.8% to -13.6%, and one sample already sat at
+       code 15, the top of the tuning span (1.20 of the code 8 cutoff).
+     - High
+     - The trimmed-cutoff row runs six samples at every corner, each trimmed
+       on its own. The taps were respaced for 0.797 to 1.262 of the code 8
+       cutoff, with steps of 2.8% to 3.4%, so every slow sample picks
+       code 14 and keeps code 15 above it.
+     - trim with six samples (cutoff_trimmed), tune_monotonic
+   * - L2
+     - Slow corner, code 0: THD was -66.1 dBc without mismatch, and -63.4 dBc
+       worst of five samples, once mismatch broke the even-order
+       cancellation. The tune PMOS had 65 mV of overdrive there.
+     - Medium
+     - R3's rppd part carries 42% of G3 at code 8, the tune PMOS is L=4u at
+       W/L 14 for matching, and the servo's output reaches 0.3 V so code 15
+       still fits (failure note on THD at code 0). The row thd_mismatch holds
+       code 0 at the slow corner with six samples in both ranges.
+     - thd, thd_mismatch
+   * - L3
+     - The servo's vcm port was connected to nothing. Its replica sat at a
+       level of its own (1.641 V at tt), and with mismatch vcm spread from
+       1.629 V to 1.662 V while the replica stayed put.
+     - Medium
+     - The replica straddles vcm with 50 mV across it, and a level
+       amplifier holds its midpoint at vcm (failure note on the servo
+       replica level).
+     - trim with samples (cutoff_trimmed), op, stab (pm_bias)
+   * - L4
+     - The stopband was read at four times the measured cutoff, which gives
+       72 dB whatever the cutoff. At the fast corner, code 8, the cutoff is
+       604 kHz and four times the nominal cutoff shows 62.2 dB.
+     - Medium
+     - The ac bench reads the attenuation at four times the nominal cutoff.
+     - ac (stopband)
+   * - L5
+     - Operating points at codes 0, 8 and 15: bias mirrors, the bias
+       amplifier's tail, servo mirrors and stage 3's CMFB sinks had from
+       -0.1 V to 4 mV of margin above their saturation voltage.
+     - High
+     - Every device meant to be saturated keeps 0.1 V, at every corner and
+       crossing (failure note on saturation margins).
+     - op (op_margin)
+   * - L6
+     - ss transistors with fast passives, 3.0 V, -40 C: the gain at the
+       trimmed code fell to 8.54 dB against 8.5 dB.
+     - Medium
+     - More Q in stages 2 and 3 and stage 1's gain centred between the
+       passive corners (failure note on the droop at the end codes). The
+       gain at the trimmed code is at least 8.74 dB at every corner and
+       crossing on the schematic.
+     - trim (gain_trimmed_min) at the corners, the crossings table in the
+       datasheet
+   * - L7
+     - Every transient started with the range and code pins at 0 V and
+       switched them 1 ns in.
+     - Low
+     - The pins hold their level from t = 0, and follow the supply in the
+       benches that ramp it.
+     - func, thd, supply, startup
+
