@@ -3,9 +3,7 @@ lappend auto_path [file join [pwd] tcl]
 package require gazalf_meas
 
 proc load {name} {
-    set plot [gazalf::raw_plot [gazalf::raw_read [file join $::env(SIGNOFF_DIR) $name.raw]] "AC*"]
-    set freqs [lmap f [gazalf::vec $plot frequency] {lindex $f 0}]
-    list $freqs $plot
+    gazalf::ac_run [file join $::env(SIGNOFF_DIR) $name.raw]
 }
 
 proc margin {figure label T freqs} {

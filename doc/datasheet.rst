@@ -50,15 +50,26 @@ The digital pins take 3.3 V CMOS levels. Nothing in the filter is clocked.
 Tuning
 ------
 
-The code moves the cutoff from about 0.79 to 1.20 of its code 8 value, in
-steps of 2.0% to 3.6%. The code is chosen once at 27 C, in the 500 kHz range,
-as the one whose cutoff is nearest the nominal, and the same code then serves
-both ranges. Each R3 is an rppd resistor in parallel with an sg13_hv PMOS in
-triode, and at code 8 the PMOS carries 64% of the conductance. A servo
-holds a replica PMOS, at the output common mode and 25 mV of drain voltage,
-at the current that the DAC tap sets in an rppd resistor. Its output drives
-the gates of all six tune PMOS, so their conductance tracks rppd over process
-and temperature.
+The code moves the cutoff from 0.797 to 1.262 of its code 8 value, in steps
+of 2.8% from code 0 to code 8 and 3.4% from code 8 to code 15. The code is
+chosen once at 27 C, in the 500 kHz range, as the one whose cutoff is
+nearest the nominal, and the same code then serves both ranges. At tt it is
+code 8, at the slow corner code 14 and at the fast corner code 1, so a slow
+part with mismatch still has code 15 above its choice.
+
+Each R3 is an rppd resistor in parallel with an sg13_hv PMOS in triode, and
+at code 8 the PMOS carries 58% of the conductance. The rppd part is that
+large because the PMOS distortion at code 0 grows faster with its share of
+G3 than it falls with its overdrive (failure note on THD at code 0). A
+servo holds a replica PMOS at the current that the DAC tap sets in an rppd
+resistor, with 50 mV across it and the midpoint of its source and drain
+held at vcm by a level amplifier, so the replica sees the overdrive that the
+tune PMOS sees at zero drain voltage. The servo drives the gates of all six
+tune PMOS, so their conductance tracks rppd over process and temperature.
+
+A trim in production is a code sweep at 27 C in the 500 kHz range, with the
+code nearest 500 kHz kept. The range pin may then change at any time: it
+moves only the capacitor banks.
 
 Characteristics
 ---------------

@@ -93,6 +93,11 @@ test raw-1.9 {no such vector} -body {
 } -returnCodes error -match glob -result {raw: no vector 'v(missing)'*}
 
 # v(in) - v(out) of the RC deck is jwRC / (1 + jwRC): 20 log10(2 pi 100 Hz RC) at 100 Hz
+test raw-1.12 {AC run: real frequencies and the plot} -body {
+    lassign [gazalf::ac_run [file join $scratch rc_pole_binary.raw]] freqs plot
+    list [llength [lindex $freqs 0]] [expr {[lindex $freqs 0] > 0}] [string match -nocase ac* [dict get $plot plotname]]
+} -result {1 1 1}
+
 test raw-1.10 {differential gain of an AC plot} -body {
     lassign [gazalf::diff_gain_db [file join $scratch rc_pole_binary.raw] v(in) v(out)] freqs gain
     list [llength $freqs] [lindex $freqs 0] [format %.3f [lindex $gain 0]] [format %.3f [lindex $gain end]]

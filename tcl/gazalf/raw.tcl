@@ -273,10 +273,15 @@ proc ::gazalf::vec {plot name} {
     error "raw: no vector '$name' in plot '[dict get $plot plotname]' (vectors: [join [dict get $plot names] {, }])"
 }
 
+# Real frequencies and the last AC plot of a raw file
+proc ::gazalf::ac_run {path} {
+    set plot [raw_plot [raw_read $path] "AC*"]
+    list [lmap f [vec $plot frequency] {lindex $f 0}] $plot
+}
+
 # Frequencies and differential gain in dB, v(pos) - v(neg), of the last AC plot of a raw file
 proc ::gazalf::diff_gain_db {path {pos v(outp)} {neg v(outn)}} {
-    set plot [raw_plot [raw_read $path] "AC*"]
-    set freqs [lmap f [vec $plot frequency] {lindex $f 0}]
+    lassign [ac_run $path] freqs plot
     set gain [cdb_list [csub_list [vec $plot $pos] [vec $plot $neg]]]
     return [list $freqs $gain]
 }
