@@ -54,8 +54,9 @@ The code moves the cutoff from 0.797 to 1.262 of its code 8 value, in steps
 of 2.8% from code 0 to code 8 and 3.4% from code 8 to code 15. The code is
 chosen once at 27 C, in the 500 kHz range, as the one whose cutoff is
 nearest the nominal, and the same code then serves both ranges. At tt it is
-code 8, at the slow corner code 14 and at the fast corner code 1, so a slow
-part with mismatch still has code 15 above its choice.
+code 8, at the slow corner code 14 and at the fast corner code 1. With
+mismatch, the slowest of six samples at the slow corner takes code 15 and
+the fastest at the fast corner code 0, both still within 3.6% of nominal.
 
 Each R3 is an rppd resistor in parallel with an sg13_hv PMOS in triode, and
 at code 8 the PMOS carries 58% of the conductance. The rppd part is that
@@ -74,14 +75,14 @@ moves only the capacitor banks.
 Characteristics
 ---------------
 
-All figures in this table come from the CI run of commit 915c80f on
-2026-12-23 (``.ci/run`` on a clean clone, ``signoff run`` over the tt, slow
-and fast corners), on the schematic with junction areas and estimated wire
-loads. Typical is the tt corner at 3.3 V and 27 C, worst of its two ranges
-unless a range is named. The range column gives the worst over the corners,
-ranges, codes, temperatures and mismatch samples that the bench runs, and
-where it fell. No layout has been extracted, and the crossings of the
-corners have not been run.
+All figures in this table come from the CI run of commit b7ca3f4 on
+2026-12-24 (``.ci/run`` on a clean clone, ``signoff run`` over the tt, slow
+and fast corners). Stage 1 is simulated from its extraction, and stages 2
+and 3 and the references from their schematics, with junction areas and
+estimated wire loads. Typical is the tt corner at 3.3 V and 27 C, worst of
+its two ranges unless a range is named. The last column gives the worst
+over the corners, ranges, codes, temperatures and mismatch samples that the
+bench runs, and where it fell.
 
 .. list-table::
    :header-rows: 1
@@ -93,82 +94,171 @@ corners have not been run.
      - Over corners (where)
    * - Passband gain, 10 Hz to half the cutoff, code 8
      - 8.5 to 9.5 dB
-     - 8.97 to 9.06 dB
-     - 8.77 (fast, 500 kHz) to 9.29 dB (slow, 100 kHz)
+     - 9.09 to 9.19 dB
+     - 8.87 (fast, 500 kHz) to 9.44 dB (slow, 500 kHz)
    * - Passband gain at the trimmed code, -40 to 85 C
      - 8.5 to 9.5 dB
-     - 8.88 to 9.19 dB
-     - 8.60 (fast, 500 kHz) to 9.21 dB (slow, 100 kHz)
+     - 9.01 to 9.30 dB
+     - 8.80 (fast, 500 kHz) to 9.30 dB (tt, 500 kHz)
    * - Cutoff at code 8, 27 C
      - none
-     - 99.98 kHz, 497.1 kHz
-     - -17.6% (slow) to +22.7% (fast) of nominal
-   * - Cutoff at code 0 and code 15, 27 C, 100 kHz range
-     - none
-     - 78.8 kHz and 119.8 kHz
+     - 98.3 kHz, 492.8 kHz
+     - -19.2% (slow) to +22.0% (fast) of nominal
+   * - Cutoff at code 0 and code 15, 27 C
+     -
+     - 78.4 and 123.4 kHz, 392.7 and 621.5 kHz
      -
    * - Cutoff step between adjacent codes
      - at least 0.1%
-     - 2.0% to 3.6%
-     - 1.83% (fast, 100 kHz) smallest, 3.69% (fast, 100 kHz) largest
-   * - Trimmed cutoff error, -40 to 85 C
+     - 2.85% to 3.40%
+     - 2.81% (fast, 100 kHz) smallest, 3.41% (slow, 500 kHz) largest
+   * - Trimmed cutoff error, -40 to 85 C, six mismatch samples
      - at most 8%
-     - 2.49%
-     - 4.25% (slow, 100 kHz)
+     - 3.87%
+     - 4.35% (slow, 100 kHz, sample 6)
    * - Trim code chosen at 27 C
      -
      - 8
-     - 15 (slow), 1 (fast)
+     - 14 (slow), 1 (fast)
    * - Cutoff at the trimmed code, -40 / 27 / 85 C, 100 kHz range
      -
-     - 101.5 / 100.0 / 97.5 kHz
-     - 100.9 / 98.4 / 95.8 kHz (slow)
+     - 100.6 / 98.3 / 96.2 kHz
+     - 100.6 / 98.3 / 96.0 kHz (slow)
    * - Cutoff at the trimmed code, -40 / 27 / 85 C, 500 kHz range
      -
-     - 506.6 / 497.1 / 488.2 kHz
-     - 504.5 / 493.7 / 484.2 kHz (slow)
-   * - Stopband attenuation
+     - 504.0 / 492.8 / 482.4 kHz
+     - 507.4 / 496.2 / 485.4 kHz (slow)
+   * - Stopband attenuation at four times the nominal cutoff, code 8
      - at least 60 dB
-     - 72.1 dB
-     - 72.0 dB (fast, 500 kHz)
+     - 73.2 dB
+     - 63.1 dB (fast, 500 kHz)
    * - Differential PSRR at 100 kHz, 12 mismatch samples
      - at least 45 dB (55 dB stretch)
-     - 66.7 dB
-     - 65.6 dB (slow, 100 kHz, sample 12)
+     - 67.5 dB
+     - 67.2 dB (slow, 100 kHz, sample 3)
    * - THD at 1.6 Vpp differential output, tone at a fifth of the cutoff,
        codes 0, 8 and 15
      - at most -60 dBc (-70 dBc stretch)
-     - -74.0 dBc (code 0), -83.6 dBc (code 8)
-     - -66.1 dBc (slow, code 0, 500 kHz)
+     - -80.5 dBc (code 0), -83.5 dBc (code 8)
+     - -71.0 dBc (slow, code 0, 500 kHz)
+   * - THD at code 0, slow corner, six mismatch samples
+     - at most -60 dBc
+     -
+     - -62.5 dBc (500 kHz, sample 4)
    * - Input-referred noise, 10 Hz to the cutoff, 85 C
      - at most 60 uVrms
-     - 26.6 uV (100 kHz), 48.9 uV (500 kHz)
-     - 49.4 uV (fast, 500 kHz)
+     - 27.1 uV (100 kHz), 49.6 uV (500 kHz)
+     - 49.7 uV (fast, 500 kHz)
    * - Supply current
      - at most 5 mA (tt)
-     - 4.48 mA
+     - 4.51 mA
      -
    * - Output common mode
      - 1.6 to 1.7 V
-     - 1.655 V
-     - 1.652 to 1.659 V
+     - 1.654 V
+     - 1.652 to 1.657 V
    * - Output common mode after a 10 us or 1 ms supply ramp
      - 1.6 to 1.7 V
      - 1.650 V
-     - 1.648 V (slow)
+     - 1.649 V (slow)
+   * - Saturation margin of every device meant to be saturated, codes 0, 8, 15
+     - at least 0.1 V
+     - 0.136 V
+     - 0.119 V (fast)
    * - Phase margin, differential loops of the biquads
      - at least 45 deg
      - 63.7 deg
-     - 62.4 deg (slow, 100 kHz)
+     - 62.0 deg (slow, 100 kHz)
    * - Phase margin, common-mode loops
      - at least 45 deg
-     - 81.1 deg
-     - 80.1 deg (fast, 500 kHz)
-   * - Phase margin, V-to-I and tune servo at codes 0, 8 and 15
+     - 80.4 deg
+     - 79.3 deg (fast, 500 kHz)
+   * - Phase margin, V-to-I, tune servo and level loops at codes 0, 8 and 15
      - at least 45 deg
-     - 82.3 deg
-     - 81.2 deg (fast)
+     - 67.4 deg
+     - 67.3 deg (fast)
 
+The noise at 85 C in the 500 kHz range comes mostly from stage 1's tune PMOS
+pair, about two thirds of the output noise power at tt.
+
+Crossings
+---------
+
+Outside CI, trim, stab and op ran at the crossings of the corners, once
+with stage 1 from its schematic and once from its extraction:
+
+.. code-block:: text
+
+   signoff sim benches/crossings.toml trim stab op --corner tt,slow,fast,ff_3v0_hot,ss_3v0_cold_fast_passives,ff_3v6_hot_slow_passives,sf,fs --schematic --samples 0
+   make crossings
+
+Both ran on commit baf5415, whose circuits are those of b7ca3f4. The table
+gives the extraction's figures. Gain and error are the worse of the two
+ranges, and the margins the worst over stages, codes and ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 10 16 14 10 10 10
+
+   * - Crossing
+     - Code
+     - Trimmed error
+     - Gain at the trimmed code
+     - Steps
+     - pm_dm
+     - pm_bias
+     - op_margin
+   * - ff, 3.0 V, 85 C, fast passives
+     - 1
+     - 3.18%
+     - 8.74 to 9.03 dB
+     - 2.87 to 3.45%
+     - 62.3 deg
+     - 67.5 deg
+     - 0.119 V
+   * - ss, 3.0 V, -40 C, fast passives
+     - 1
+     - 3.63%
+     - 8.70 to 9.02 dB
+     - 2.85 to 3.44%
+     - 57.3 deg
+     - 63.0 deg
+     - 0.143 V
+   * - ff, 3.6 V, 85 C, slow passives
+     - 14
+     - 2.70%
+     - 8.91 to 9.30 dB
+     - 2.81 to 3.35%
+     - 67.6 deg
+     - 70.9 deg
+     - 0.128 V
+   * - sf, 3.3 V, 27 C
+     - 8
+     - 3.73%
+     - 9.01 to 9.30 dB
+     - 2.84 to 3.39%
+     - 63.8 deg
+     - 67.5 deg
+     - 0.138 V
+   * - fs, 3.3 V, 27 C
+     - 8
+     - 3.80%
+     - 9.01 to 9.30 dB
+     - 2.85 to 3.41%
+     - 63.6 deg
+     - 67.3 deg
+     - 0.134 V
+
+The common-mode margins are 79.1 deg or more at every crossing. Two
+crossings needed repairs before they met every row. At ff, 3.0 V, 85 C the
+OTA's MPX in stage 1 had no saturation margin, and at ss, 3.0 V, -40 C with
+fast passives the bias follower M3 had 0.084 V and the gain at the trimmed
+code fell to 8.61 dB. Both were mended (failure notes on saturation margins
+and on the droop at the end codes). Neither is a corner of
+signoff/gazalf.toml, because five corners would take CI past 30 minutes, so
+both stand in signoff/pending with these figures. On the schematic the
+lowest gain at the trimmed code is 8.65 dB at ss, 3.0 V, -40 C with fast
+passives, and the extraction raises it to 8.70 dB.
 
 Drawn stage 1
 -------------
@@ -199,17 +289,19 @@ and, beside the devices, below it. P and N columns of the array alternate.
    * - Size
      - 1006 um x 1030 um (1.04 mm2)
    * - MIM
-     - 658,450 um2 in 146 units of 66.8 to 69.3 um and 2 of 18 um
+     - 657,484 um2 in 146 units of 66.8 to 69.3 um and 2 of 18 um
    * - Wiring capacitance, all nets
-     - 20.7 pF (bottom plates of the banks to substrate, 3.6 pF on each of b1a and b1b)
+     - 20.8 pF (bottom plates of the banks to substrate, 3.6 pF on each of b1a and b1b, and 2.9 pF on each of xp and xn)
 
 The kit recommends at most 174,800 um2 of MIM on a whole chip (MIM.gR), and
 the stage alone holds nearly four times that. The row stands in
-signoff/pending. Every other rule of the kit's deck is met, and
+signoff/pending. The whole filter holds about 1.2 nF of MIM in the 100 kHz
+range, so a chip with several channels needs the foundry's agreement on
+MIM area. Every other rule of the kit's deck is met, and
 ``make layout-rules`` measures LU.b and the space beside wide metal on the
 GDS with a script of our own.
 
-.. list-table:: Phase margins of the drawn stage, from its extraction
+.. list-table:: Phase margins of the drawn stage, from its extraction (CI run of b7ca3f4)
    :header-rows: 1
 
    * - Corner
@@ -218,54 +310,57 @@ GDS with a script of our own.
      - Common-mode loop
    * - tt
      - 100 kHz
-     - 67.8 deg
-     - 87.7 deg
+     - 63.9 deg
+     - 87.3 deg
    * - tt
      - 500 kHz
-     - 81.7 deg
-     - 85.0 deg
+     - 79.8 deg
+     - 84.6 deg
    * - slow
      - 100 kHz
-     - 65.9 deg
-     - 88.2 deg
+     - 62.0 deg
+     - 88.0 deg
    * - slow
      - 500 kHz
-     - 80.9 deg
-     - 85.7 deg
+     - 78.7 deg
+     - 85.5 deg
    * - fast
      - 100 kHz
-     - 68.2 deg
-     - 87.1 deg
+     - 64.4 deg
+     - 86.6 deg
    * - fast
      - 500 kHz
-     - 82.3 deg
-     - 84.2 deg
+     - 80.6 deg
+     - 83.7 deg
 
-The row pm_drawn asks for 45 deg; the worst is 65.9 deg (slow, 100 kHz).
+The row pm_drawn asks for 45 deg; the worst is 62.0 deg (slow, 100 kHz).
+Here the stage's loops are opened in the whole filter (gazalf_open), with
+stages 2 and 3, the references and the fixture from the schematics.
 
 .. figure:: plots/biquad_q1932_layout.png
 
    biquad_q1932 as drawn: the MIM array (yellow) above and beside the OTA,
-   the channel of buses across the block (``make layout-plot``).
+   the channel of buses across the block (``make layout-plot`` on commit
+   b7ca3f4).
 
 Curves
 ------
 
 .. figure:: plots/response.png
 
-   Differential gain at the typical corner, code 8, in both ranges
-   (``make sim-tt``).
+   Differential gain at the typical corner, code 8, in both ranges, with
+   stage 1 extracted (``make sim-tt`` on the circuits of commit b7ca3f4).
 
 .. figure:: plots/psrr.png
 
    Differential PSRR at the typical corner, at the trimmed code, mismatch
-   sample 1 (``make sweep-psrr``).
+   sample 1, with stage 1 extracted (``make sweep-psrr`` on the circuits of
+   commit b7ca3f4).
 
 Not yet characterised
 ---------------------
 
-Every figure here but those of the drawn stage 1 is from the schematic, with
+Stages 2 and 3 and the references are simulated from their schematics, with
 junction areas from each device's finger layout and estimated wire loads.
-The whole filter does not simulate the extraction of stage 1 yet. The
-Verilog-A model and its code sweep, and the block runs at the crossings of
-the corners are not built or run yet.
+The Verilog-A model, its agreement with the transistors and its code sweep
+are not built yet.

@@ -126,8 +126,10 @@ operating-point decks.
      - High
      - The trimmed-cutoff row runs six samples at every corner, each trimmed
        on its own. The taps were respaced for 0.797 to 1.262 of the code 8
-       cutoff, with steps of 2.8% to 3.4%, so every slow sample picks
-       code 14 and keeps code 15 above it.
+       cutoff at tt, with steps of 2.8% to 3.4%. Five of six slow samples
+       pick code 14. The slowest (-21.0% untrimmed) still picks code 15, and
+       the fastest fast sample code 0, both within 3.6%. That spare code is
+       open in signoff/pending (tune_span_margin).
      - trim with six samples (cutoff_trimmed), tune_monotonic
    * - L2
      - Slow corner, code 0: THD was -66.1 dBc without mismatch, and -63.4 dBc
@@ -136,8 +138,11 @@ operating-point decks.
      - Medium
      - R3's rppd part carries 42% of G3 at code 8, the tune PMOS is L=4u at
        W/L 14 for matching, and the servo's output reaches 0.3 V so code 15
-       still fits (failure note on THD at code 0). The row thd_mismatch holds
-       code 0 at the slow corner with six samples in both ranges.
+       still fits (failure note on THD at code 0). Without mismatch the slow
+       corner now reads -71.0 dBc at code 0. The row thd_mismatch holds code 0
+       at the slow corner with six samples in both ranges. Its worst sample
+       reads -62.5 dBc, with third harmonic at -63 dBc, so the mismatch case
+       gained nothing over the -63.4 dBc found before.
      - thd, thd_mismatch
    * - L3
      - The servo's vcm port was connected to nothing. Its replica sat at a
@@ -168,9 +173,9 @@ operating-point decks.
        trimmed code fell to 8.54 dB against 8.5 dB.
      - Medium
      - More Q in stages 2 and 3 and stage 1's gain centred between the
-       passive corners (failure note on the droop at the end codes). The
-       gain at the trimmed code is at least 8.74 dB at every corner and
-       crossing on the schematic.
+       passive corners (failure note on the droop at the end codes). With
+       stage 1 extracted, the gain at the trimmed code is at least 8.70 dB at
+       every corner and crossing (8.65 dB with stage 1's schematic).
      - trim (gain_trimmed_min) at the corners, the crossings table in the
        datasheet
    * - L7

@@ -20,7 +20,7 @@ XMTP xp vtune vgp vgp sg13_hv_pmos w=56u l=4u ng=4 m=1 ad=10.64p as=14.84p pd=57
 XMTN xn vtune vgn vgn sg13_hv_pmos w=56u l=4u ng=4 m=1 ad=10.64p as=14.84p pd=57.52u ps=86.12u
 
 * C1: 161.4 p floating, raised with C1/C2 to put Q back against the finite OTA gain,
-* less the 2.9 pF that the drawn x nodes carry to ground on each side
+* less the floating equivalent of the 2.9 pF of wiring on each drawn x node
 * the two halves are placed with opposite plates on xp so the bottom-plate load is symmetric
 XC1A0 xp xn biquad_q1932_row s=66.92u
 XC1A1 xp xn biquad_q1932_row s=66.92u

@@ -17,8 +17,11 @@ Cause
 Fix
   C1/C2 of stages 2 and 3 raised 3% (1.5% more Q) with their product
   kept, the 100 kHz banks giving back half of that, and stage 1's R2 raised
-  0.5% to centre the gain. The lowest gain at the trimmed code is now
-  8.74 dB over the corners and crossings, and the highest 9.36 dB.
+  0.5% to centre the gain. Once stage 1 was extracted, half of that Q came
+  back out, since the drawn stage adds a little gain near half the cutoff
+  and the gain at code 8 at the slow corner had reached 9.56 dB. With stage
+  1 extracted the gain at the trimmed code is at least 8.70 dB over the
+  corners and crossings, and at most 9.30 dB.
 
 Check
   trim (gain_trimmed_min, gain_trimmed_max) at every corner and crossing.

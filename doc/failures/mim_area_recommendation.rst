@@ -3,7 +3,7 @@ MIM area over the kit's recommendation
 
 Seen
   The kit's DRC deck flags every MIM of the drawn biquad_q1932 with MIM.gR:
-  the block holds 658,450 um2 of MIM, against at most 174,800 um2 that the
+  the block holds 657,484 um2 of MIM, against at most 174,800 um2 that the
   kit recommends for a whole chip.
 
 Cause

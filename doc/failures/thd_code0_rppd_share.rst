@@ -21,11 +21,14 @@ Attempts
   2. Tune PMOS at L=4u instead of 2u at the same W/L: no change at tt.
   3. 42% rppd with the PMOS at W/L 14 and L=4u, the taps set again and the
      servo's output sink widened so that code 15 still fits above 0.3 V
-     of vtune: -83 dBc at slow, -71 dBc worst over the thd rows.
+     of vtune: -83 dBc at the slow corner in the sweep.
 
 Fix
   Attempt 3 is the design. L=4u stays for matching, which matters at code 0
-  where the halves' mismatch shows as second harmonic.
+  where the halves' mismatch shows. After the later changes to stage 1 and
+  with stage 1 extracted, code 0 reads -71.0 dBc at the slow corner, the
+  worst of the thd rows, and -62.5 dBc in the worst of six mismatch
+  samples, mostly third harmonic.
 
 Check
   thd at codes 0, 8 and 15 at every corner, and thd_mismatch (code 0, slow
