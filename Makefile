@@ -10,7 +10,7 @@ LEAVES := ota bias tune_dac tune_servo range_driver
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 
-.PHONY: all netlist unit rules-test signoff test sim-tt sweep-psrr layout lvs-netlist extract layout-rules layout-plot crossings clean
+.PHONY: all netlist model unit rules-test signoff test sim-tt sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -20,6 +20,20 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# behavioural model: Verilog-A compiled by OpenVAF, and the design's stages
+# with their OTA and tune PMOS replaced
+VA := $(wildcard model/*.va)
+
+model: $(VA:model/%.va=build/model/%.osdi) build/model/stages.spice
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/$*.log 2>&1 || { cat build/model/$*.log; exit 1; }
+
+build/model/stages.spice: model/stages.tcl tcl/gazalf/netlist.tcl spice/biquad_q1932.spice spice/biquad_q0707.spice spice/biquad_q0518.spice
+	@mkdir -p build/model
+	tclsh model/stages.tcl $@
 
 # drawn biquad_q1932: GDS from the Magic script, and its schematic for LVS, which
 # holds no wire loads and calls its own copy of the OTA
@@ -65,7 +79,7 @@ rules-test:
 	  { echo "$(PYTHON_EXE) cannot import klayout.db, which layout/rulecheck.py needs"; exit 1; }
 	$(PYTHON_EXE) -m unittest -v tests/test_rulecheck.py
 
-signoff: netlist layout lvs-netlist extract
+signoff: netlist model layout lvs-netlist extract
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	signoff run $(CONFIG)
@@ -74,18 +88,29 @@ signoff: netlist layout lvs-netlist extract
 test: unit rules-test layout-rules signoff
 
 # ac response at the typical corner in both ranges, plotted to doc/plots/response.png
-sim-tt: netlist layout lvs-netlist extract
+sim-tt: netlist model layout lvs-netlist extract
 	signoff sim $(CONFIG) ac --corner tt
 	tclsh benches/plot_response.tcl build/signoff/gazalf.sim.ac/spec/ac doc/plots/response.png
 
-# PSRR from 1 kHz to 10 MHz at the typical corner, at the trimmed code
-sweep-psrr: netlist layout lvs-netlist extract
+# the commit that a recorded sweep ran on
+COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)$(shell git diff --quiet HEAD 2>/dev/null || echo +changes)
+
+# PSRR from 1 kHz to 10 MHz at the typical corner, at the trimmed code,
+# recorded in doc/results
+sweep-psrr: netlist model layout lvs-netlist extract
 	signoff sim $(CONFIG) psrr --corner tt
-	tclsh benches/plot_psrr.tcl build/signoff/gazalf.sim.psrr/spec/psrr doc/plots/psrr.png
+	GAZALF_COMMIT=$(COMMIT) tclsh benches/plot_psrr.tcl build/signoff/gazalf.sim.psrr/spec/psrr doc/plots/psrr.png \
+	  doc/results/sweep_psrr.rst "make sweep-psrr"
+
+# all 16 codes in both ranges on the model at tt, slow and fast, recorded in doc/results
+sweep-codes: netlist model
+	signoff sim benches/sweep_codes.toml sweep_codes --corner tt,slow,fast --out build/sweep_codes
+	GAZALF_COMMIT=$(COMMIT) tclsh benches/plot_codes.tcl build/sweep_codes/spec/sweep_codes doc/plots/codes.png \
+	  doc/results/sweep_codes.rst "make sweep-codes"
 
 # trim, stab and op at the crossings of the corners, outside CI
 CROSSINGS := ff_3v0_hot,ss_3v0_cold_fast_passives,ff_3v6_hot_slow_passives,sf,fs
-crossings: netlist layout lvs-netlist extract
+crossings: netlist model layout lvs-netlist extract
 	signoff sim benches/crossings.toml trim stab op --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 clean:

@@ -67,4 +67,44 @@ test devices-2.2 {MOS with a missing node fails} -body {
     gazalf::mos_devices [gazalf::spice_subckts ".subckt bad a b\nXM1 a b a sg13_hv_nmos w=1u\n.ends\n"] bad x
 } -returnCodes error -match glob -result {*3 nodes, not 4*}
 
+set stage {
+.subckt stage inp inn outp outn vtune sel vdd vss
+XR1P inp xp vss rppd w=2u l=20u b=1 m=1
+XMTP xp vtune vgp vgp sg13_hv_pmos w=56u l=4u ng=4 m=1
+XMTN xn vtune vgn vgn sg13_hv_pmos w=56u l=4u ng=4 m=1
+XS1 xp sel xn vdd sg13_hv_pmos w=40u l=0.4u ng=4 m=1
+XC1 xp xn cap_cmim w=60u l=60u m=1
+Xota vgp vgn outp outn cmo cmi vcm ib vdd vss ota
+.ends
+}
+
+test stage-1.1 {OTA and tune PMOS become Verilog-A devices, the rest stays} -body {
+    gazalf::model_stage [gazalf::spice_subckts $stage] stage
+} -result {.subckt stage_model inp inn outp outn vtune sel vdd vss
+xr1p inp xp vss rppd w=2u l=20u b=1 m=1
+nmtp xp vtune vgp stage_tune
+nmtn xn vtune vgn stage_tune
+xs1 xp sel xn vdd sg13_hv_pmos w=40u l=0.4u ng=4 m=1
+xc1 xp xn cap_cmim w=60u l=60u m=1
+nota vgp vgn outp outn stage_ota
+.ends stage_model
+}
+
+test stage-1.2 {a PMOS whose gate is not vtune stays a transistor} -body {
+    set text [gazalf::model_stage [gazalf::spice_subckts $stage] stage]
+    list [string match "*xs1 xp sel xn vdd sg13_hv_pmos*" $text] [regexp -all {_tune\n} $text]
+} -result {1 2}
+
+test stage-2.1 {a stage without its OTA fails} -body {
+    gazalf::model_stage [gazalf::spice_subckts [string map {{ ota} { amp}} $stage]] stage
+} -returnCodes error -match glob -result {*0 OTA and 2 tune PMOS*}
+
+test stage-2.2 {an OTA with a missing node fails} -body {
+    gazalf::model_stage [gazalf::spice_subckts [string map {{ ib vdd} { vdd}} $stage]] stage
+} -returnCodes error -match glob -result {*9 nodes, the OTA has 10*}
+
+test stage-2.3 {unknown stage fails} -body {
+    gazalf::model_stage [gazalf::spice_subckts $stage] nothing
+} -returnCodes error -match glob -result {*no subcircuit nothing*}
+
 cleanupTests

@@ -19,14 +19,24 @@ proc plot::run_dir {runs pattern} {
 # Draws to PNG one curve per range. CURVES is a dict from range (1, 0) to
 # {freqs values}; YRANGE is {min max} in dB, or empty to fit the curves.
 proc plot::ranges {png ylabel curves {yrange {}}} {
+    set titled {}
+    foreach range {1 0} title {{range 1 (500 kHz)} {range 0 (100 kHz)}} {
+        lappend titled $title [dict get $curves $range]
+    }
+    curves $png $ylabel $titled {} $yrange
+}
+
+# Draws to PNG the curves of TITLED, a list of title and {xs values} pairs.
+# AXIS is empty for frequency, or --codes for the tune code.
+proc plot::curves {png ylabel titled {axis {}} {yrange {}}} {
     file mkdir [file dirname $png]
     set data [file rootname $png].dat
     set out [open $data w]
-    foreach range {1 0} title {{range 1 (500 kHz)} {range 0 (100 kHz)}} {
+    foreach {title curve} $titled {
         puts $out "# $title"
-        lassign [dict get $curves $range] freqs values
-        foreach f $freqs v $values {
-            puts $out "$f $v"
+        lassign $curve xs values
+        foreach x $xs v $values {
+            puts $out "$x $v"
         }
     }
     close $out
@@ -38,7 +48,7 @@ proc plot::ranges {png ylabel curves {yrange {}}} {
     variable script
     file delete $png
     try {
-        exec $python $script $data $png $ylabel {*}$yrange >@ stdout 2>@ stderr
+        exec $python $script {*}$axis $data $png $ylabel {*}$yrange >@ stdout 2>@ stderr
     } on error message {
         error "plot: $png not drawn: $message"
     } finally {

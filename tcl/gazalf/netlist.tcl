@@ -88,3 +88,40 @@ proc ::gazalf::mos_devices {subckts cell prefix {models {sg13_hv_nmos sg13_hv_pm
     }
     return $devices
 }
+
+# A stage of the behavioural model: the subcircuit cell with its OTA and its
+# tune PMOS (gate on vtune) replaced by Verilog-A devices, which take the
+# models CELL_ota and CELL_tune. Every other line stays, so the stage keeps the
+# design's resistors, capacitors, bank gates and wire loads.
+proc ::gazalf::model_stage {subckts cell} {
+    if {![dict exists $subckts $cell]} {
+        error "model_stage: no subcircuit $cell"
+    }
+    set text ".subckt ${cell}_model [join [dict get $subckts $cell ports]]\n"
+    set otas 0
+    set tunes 0
+    foreach words [dict get $subckts $cell lines] {
+        set name [lindex $words 0]
+        set nodes [lmap word [lrange $words 1 end] {
+            if {[string match *=* $word]} break
+            set word
+        }]
+        set model [lindex $nodes end]
+        if {[string match x* $name] && $model eq "ota"} {
+            if {[llength $nodes] != 11} {
+                error "model_stage: $cell/$name has [expr {[llength $nodes] - 1}] nodes, the OTA has 10"
+            }
+            append text "n[string range $name 1 end] [join [lrange $nodes 0 3]] ${cell}_ota\n"
+            incr otas
+        } elseif {[string match x* $name] && $model eq "sg13_hv_pmos" && [lindex $nodes 1] eq "vtune"} {
+            append text "n[string range $name 1 end] [join [lrange $nodes 0 2]] ${cell}_tune\n"
+            incr tunes
+        } else {
+            append text [join $words] \n
+        }
+    }
+    if {$otas != 1 || $tunes != 2} {
+        error "model_stage: $cell has $otas OTA and $tunes tune PMOS, not 1 and 2"
+    }
+    append text ".ends ${cell}_model\n"
+}

@@ -1,0 +1,57 @@
+# model: block runs at the corner, then the Verilog-A model against the transistors at code 8
+source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib model.tcl]
+
+set range $env(SIGNOFF_RANGE)
+
+# Gain and unity-gain frequency of each OTA in place, the ratio of its output
+# to its input in the running filter: its own gain into its stage's load.
+# core is the path of the stages, xdut.xcore. on transistors and xdut. on the model.
+proc stage_nodes {core} {
+    list {xdut.o1p xdut.o1n} [list ${core}x1.vgp ${core}x1.vgn] \
+        {xdut.o2p xdut.o2n} [list ${core}x2.vgp ${core}x2.vgn] \
+        {outp outn} [list ${core}x3.vgp ${core}x3.vgn]
+}
+
+proc in_place {raw core label} {
+    lassign [gazalf::ac_run [file join $bench::dir $raw]] freqs plot
+    set stage 0
+    set gains {}
+    foreach {out in} [stage_nodes $core] {
+        incr stage
+        set vout [gazalf::csub_list [gazalf::vec $plot v([lindex $out 0])] [gazalf::vec $plot v([lindex $out 1])]]
+        set vin [gazalf::csub_list [gazalf::vec $plot v([lindex $in 0])] [gazalf::vec $plot v([lindex $in 1])]]
+        set gain [gazalf::cdiv_list $vout $vin]
+        lappend gains [gazalf::cmag [lindex $gain 0]]
+        gazalf::figure ota${stage}_gain_$label [lindex $gains end]
+        # an OTA with no gain in place has no unity-gain frequency to print
+        if {[lindex $gains end] > 1.0} {
+            gazalf::figure ota${stage}_gbw_${label}_mhz [expr {1e-6 * [gazalf::cross $freqs [gazalf::cdb_list $gain] 0.0 -fall -logx]}]
+        } else {
+            puts "OTA $stage ($label) has a gain in place below 1, so no unity-gain frequency"
+        }
+    }
+    return $gains
+}
+
+# transistors at code 8
+set saves [concat {*}[stage_nodes xdut.xcore.]]
+set control ".control\nsave [join $saves]\nac dec 50 10 1g\n"
+append control "write [file join $bench::dir filter.raw] [join [lmap node $saves {string cat v($node)}]]\necho bench_done\n.endc"
+bench::deck filter $bench::temp [dict create range $range code 8] "[bench::signal_lines]\n$control"
+bench::run filter
+
+# the model from block runs at this corner, at code 8
+model::build
+model::filter model [list $range 8] [concat {*}[stage_nodes xdut.]]
+in_place filter.raw xdut.xcore. transistors
+lassign [in_place model_r${range}_c8.raw xdut. model] - gain2 gain3
+gazalf::figure ota23_gain_model [expr {min($gain2, $gain3)}]
+
+lassign [bench::gain_db filter.raw] freqs gain
+set fc_transistors [gazalf::f3db $freqs $gain]
+lassign [bench::gain_db model_r${range}_c8.raw] freqs gain
+set fc_model [gazalf::f3db $freqs $gain]
+gazalf::figure fc_transistors_hz $fc_transistors
+gazalf::figure fc_model_hz $fc_model
+gazalf::figure fc_err_pct [expr {100.0 * abs($fc_model / $fc_transistors - 1.0)}]
