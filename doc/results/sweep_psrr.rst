@@ -1,0 +1,16 @@
+.. Written by benches/plot_psrr.tcl from the run below; do not edit.
+
+PSRR against frequency on transistors
+=====================================
+
+Run: ``make sweep-psrr`` on commit 54c5791, 2026-12-24.
+
+Differential PSRR at the tt corner and the code trimmed at 27 C, mismatch
+sample 1, with stage 1 from its extraction and the other blocks from their
+schematics.
+
+.. csv-table::
+   :header: Range, 1 kHz (dB), 10 kHz (dB), 100 kHz (dB), 1 MHz (dB), 10 MHz (dB)
+
+   500 kHz, 83.0, 83.0, 82.4, 34.9, -74.4
+   100 kHz, 83.0, 82.7, 72.2, -36.9, -105.5
