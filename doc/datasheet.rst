@@ -68,21 +68,50 @@ held at vcm by a level amplifier, so the replica sees the overdrive that the
 tune PMOS sees at zero drain voltage. The servo drives the gates of all six
 tune PMOS, so their conductance tracks rppd over process and temperature.
 
-A trim in production is a code sweep at 27 C in the 500 kHz range, with the
-code nearest 500 kHz kept. The range pin may then change at any time: it
-moves only the capacitor banks.
+Operation and use
+-----------------
+
+The filter needs no sequencing. After the supply and vref come up, the
+self-biased bias cell starts, the common mode settles at vref x 11/8, and the
+servo sets the tune gates for the code on the pins. The start-up row runs
+supply ramps of 10 us and 1 ms. The source must present 1 kOhm per side at a
+1.65 V common mode, since that resistance is part of stage 1's R1. A
+different source resistance moves the gain and the Q of stage 1, and a
+buffered source needs 1 kOhm in series on each side. The outputs drive a
+SAR ADC's sampling capacitor of up to 2 pF per side.
+
+The trim is done once, at 27 C, in the 500 kHz range:
+
+#. Hold the range pin high and apply a small differential tone.
+#. For each code, find the cutoff, the frequency where the gain falls
+   3.01 dB below its value at low frequency.
+#. Keep the code whose cutoff is nearest 500 kHz and store it in the
+   chip's fuses or registers.
+
+Because the cutoff rises monotonically with the code, a bisection finds the
+code in five or six measurements instead of sixteen, as the psrr and noise
+testbenches do. The same code then serves both ranges and every
+temperature, since the servo makes the tune track the rppd resistors.
+
+The range pin may change at any time, and the code stays as it is. A range
+change only switches the C1 and C2 banks in or out through their
+transmission gates. A bank that is switched out is shorted across its plates
+by its keeper, so it holds no charge when it is switched back in. The output
+shows a transient while the banks switch, which was not simulated.
 
 Characteristics
 ---------------
 
-All figures in this table come from the CI run of commit b7ca3f4 on
+All figures in this table come from the CI run of commit d6fd8a0 on
 2026-12-24 (``.ci/run`` on a clean clone, ``signoff run`` over the tt, slow
-and fast corners). Stage 1 is simulated from its extraction, and stages 2
-and 3 and the references from their schematics, with junction areas and
-estimated wire loads. Typical is the tt corner at 3.3 V and 27 C, worst of
-its two ranges unless a range is named. The last column gives the worst
-over the corners, ranges, codes, temperatures and mismatch samples that the
-bench runs, and where it fell.
+and fast corners). The transistor rows simulate stage 1 from its extraction,
+and stages 2 and 3 and the references from their schematics, with junction
+areas and estimated wire loads. The rows marked Model come from the
+Verilog-A model, with its parameters from block runs at the same corner.
+Typical is the tt corner at 3.3 V and 27 C, worst of its two ranges unless a
+range is named. The last column gives the worst over the corners, ranges,
+codes, temperatures and mismatch samples that the bench runs, and where it
+fell.
 
 .. list-table::
    :header-rows: 1
@@ -177,9 +206,167 @@ bench runs, and where it fell.
      - at least 45 deg
      - 67.4 deg
      - 67.3 deg (fast)
+   * - Model: cutoff against the transistors, code 8
+     - at most 3%
+     - 0.40% (500 kHz), 0.09% (100 kHz)
+     - 0.46% (fast, 500 kHz)
+   * - Model: OTA gain in place, stage 1
+     - at least 120
+     - 155.6
+     - 135.6 (fast)
+   * - Model: OTA gain in place, stages 2 and 3
+     - at least 50
+     - 81.0 (stage 2)
+     - 69.8 (fast, stage 2)
 
 The noise at 85 C in the 500 kHz range comes mostly from stage 1's tune PMOS
 pair, about two thirds of the output noise power at tt.
+
+Behavioural model
+-----------------
+
+The model is the design's three stages with each OTA and each tune PMOS
+replaced by a Verilog-A device. The resistors, capacitor arrays, bank gates
+and wire loads stay the kit's devices as drawn in spice/, so the model
+follows the corner's passives and switches. The bias cell, DAC, servo and
+range driver are left out. The code enters as the gate voltage that they set
+at that code, and the range as the bank-select levels. ``make model``
+compiles model/*.va with OpenVAF into build/model and writes the model's
+stages, build/model/stages.spice, from spice/ with model/stages.tcl.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 46 36
+
+   * - Device
+     - Equation
+     - Parameters, from the block runs
+   * - gazalf_ota
+     - Each output takes half of gm vid, delayed by the pole fnd, and has
+       rout and cout to the output common mode. A common-mode loop holds the
+       outputs at vocm, and cin loads the inputs.
+     - gm, fnd and cin from the OTA alone at its stage's bias with its
+       outputs shorted, rout and cout with its outputs driven, vocm from its
+       operating point
+   * - gazalf_tune_pmos
+     - I = G vds, G = kp s ln(1 + exp((vsg - vt) / s)), s = 2 n kT/q
+     - kp, vt and n fitted to each stage's PMOS at zero drain-source
+       voltage, over the source-gate voltages of codes 0 to 15
+   * - gazalf_tune_gate
+     - vtune = vg(code)
+     - the servo's gate voltage at each of the 16 codes, with the DAC and
+       bias cell
+
+The model bench runs these blocks at the corner through the corner's own
+models, writes the cards, and then simulates the model and the transistors
+at code 8 in the range of the row. Every block run, the model and the
+transistor filter use the same corner, so the model takes no figure from
+another run. Each OTA is run alone from its schematic, for stage 1 too,
+while the transistor filter takes stage 1 from its extraction.
+
+.. list-table:: Cutoff at code 8, model against transistors (model bench, CI run of d6fd8a0)
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Transistors
+     - Model
+     - Error
+   * - tt
+     - 500 kHz
+     - 492.3 kHz
+     - 494.3 kHz
+     - +0.40%
+   * - tt
+     - 100 kHz
+     - 98.21 kHz
+     - 98.30 kHz
+     - +0.09%
+   * - slow
+     - 500 kHz
+     - 415.2 kHz
+     - 417.1 kHz
+     - +0.45%
+   * - slow
+     - 100 kHz
+     - 82.57 kHz
+     - 82.69 kHz
+     - +0.15%
+   * - fast
+     - 500 kHz
+     - 596.8 kHz
+     - 599.5 kHz
+     - +0.46%
+   * - fast
+     - 100 kHz
+     - 119.21 kHz
+     - 119.31 kHz
+     - +0.08%
+
+The OTAs in place give the same check from the other side. The bench reads
+each OTA's gain in the running filter, its output over its input at 10 Hz,
+on the transistors and on the model. The gain in place is what holds Q and
+the cutoff against the OTA's finite gain, and the design needs at least 120
+in stage 1 and 50 in the others.
+
+.. list-table:: OTA figures at tt (model bench, CI run of d6fd8a0)
+   :header-rows: 1
+
+   * - Stage
+     - gm
+     - rout, each side
+     - Gain with outputs open (gm rout)
+     - fnd
+     - Gain in place, transistors / model
+     - Unity-gain frequency in place, 500 kHz range, transistors / model
+   * - 1
+     - 22.1 mS
+     - 343 kOhm
+     - 7590
+     - 167 MHz
+     - 155.6 / 155.6
+     - 98.1 / 97.9 MHz
+   * - 2
+     - 7.52 mS
+     - 374 kOhm
+     - 2810
+     - 95.7 MHz
+     - 81.0 / 81.0
+     - 72.3 / 63.5 MHz
+   * - 3
+     - 5.50 mS
+     - 378 kOhm
+     - 2080
+     - 78.7 MHz
+     - 118.0 / 118.0
+     - 62.4 / 53.5 MHz
+
+The unity-gain frequency in place lies about a hundred times above the
+cutoff, where the transistor OTA's higher poles and feedthrough count. The
+model holds only the fold pole, so it reads 12 to 14% low there in stages 2
+and 3. Near the cutoff the model and the transistors agree, as the first
+table shows. The tune PMOS fit misses the block run by at most 0.25% at tt
+and 0.59% over the corners (slow, stage 2), over the codes' gate voltages.
+
+To simulate the model at a corner, run ``make model`` and then
+``signoff sim signoff/gazalf.toml model --corner tt``. The run folder of
+each range, for example build/signoff/gazalf.sim.model/spec/model/tt_range_1,
+holds cards.spice, the corner's parameters. A deck then includes the kit's
+models at that corner, spice/biquad_q*.spice (for their capacitor rows),
+cards.spice, build/model/stages.spice and model/gazalf_model.spice, loads
+build/model/*.osdi into ngspice, and calls the filter as
+``Xf inp inn outp outn vdd vss gazalf_model range=1 code=8``. The model
+holds at the corner and temperature of its block runs only. It has no
+temperature behaviour of its own, no distortion of the tune PMOS (its
+conductance does not depend on vds), no slewing or output limit of the
+OTA and no noise, so THD, noise, PSRR and the trimmed cutoff over
+temperature stay with the transistors.
+
+``make sweep-codes`` runs all 16 codes in both ranges on the model at tt,
+slow and fast. The cutoff rises with every code at every corner, in steps of
+2.68% to 3.43%, and at tt codes 0 and 15 reach 0.795 and 1.256 of the
+code 8 cutoff in the 500 kHz range. The recorded table is
+doc/results/sweep_codes.rst, and the curve is under Curves.
 
 Crossings
 ---------
@@ -301,7 +488,71 @@ MIM area. Every other rule of the kit's deck is met, and
 ``make layout-rules`` measures LU.b and the space beside wide metal on the
 GDS with a script of our own.
 
-.. list-table:: Phase margins of the drawn stage, from its extraction (CI run of b7ca3f4)
+Schematic against extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same rows at tt, slow and fast with stage 1 from its schematic (its
+LVS netlist, which has no wire loads, ``signoff sim benches/crossings.toml trim
+stab op --corner tt,slow,fast --schematic --samples 0`` on commit baf5415,
+whose circuits are those of b7ca3f4) against the extraction in the CI run
+of b7ca3f4. Stage 1's C1
+had been lowered by 1.5 pF, the floating equivalent of the 2.9 pF of wiring
+on each drawn x node, after an earlier extraction showed stage 1's pole 1%
+low and 0.1 dB more gain near 250 kHz at the slow corner. Each cell gives
+the schematic's figure, then the extraction's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - Cutoff at the trimmed code, 27 C
+     - Gain at the trimmed code, lowest / highest
+     - Stage 1 differential margin
+     - Stage 1 common-mode margin
+   * - tt, 500 kHz
+     - 494.4 to 492.8 kHz (-0.32%)
+     - 9.010 / 9.233 to 9.011 / 9.303 dB
+     - 81.5 to 79.8 deg
+     - 87.0 to 84.6 deg
+   * - tt, 100 kHz
+     - 98.4 to 98.3 kHz (-0.03%)
+     - 9.010 / 9.287 to 9.011 / 9.300 dB
+     - 66.3 to 63.9 deg
+     - 89.0 to 87.3 deg
+   * - slow, 500 kHz
+     - 496.8 to 496.2 kHz (-0.11%)
+     - 8.916 / 9.289 to 8.983 / 9.289 dB
+     - 80.5 to 78.7 deg
+     - 87.7 to 85.5 deg
+   * - slow, 100 kHz
+     - 98.3 to 98.3 kHz (+0.03%)
+     - 8.838 / 9.289 to 8.851 / 9.289 dB
+     - 64.4 to 62.0 deg
+     - 89.4 to 88.0 deg
+   * - fast, 500 kHz
+     - 503.0 to 501.4 kHz (-0.32%)
+     - 8.720 / 9.032 to 8.797 / 9.029 dB
+     - 82.2 to 80.6 deg
+     - 86.2 to 83.7 deg
+   * - fast, 100 kHz
+     - 100.2 to 100.2 kHz (-0.04%)
+     - 8.789 / 9.035 to 8.804 / 9.049 dB
+     - 66.7 to 64.4 deg
+     - 88.5 to 86.6 deg
+
+The extraction takes 1.4 to 2.5 degrees from stage 1's loops and moves the
+trimmed cutoff by 0.3% at most. The trim picks the same code in every case.
+
+Magic extracts each of the stage's 728 fingers as a device of its own, which
+made every simulation of the whole filter about five times slower.
+``make extract`` therefore merges the fingers of each device, with their
+widths and junction areas summed (layout/merge_fingers.tcl), and both
+configurations simulate that netlist. At tt in the 100 kHz range the merged
+netlist gave the same cutoff and gain as the per-finger one to five
+digits, and a stage 1 differential margin of 63.9 degrees against 67.7
+degrees (``signoff sim`` of ac and stab, with and without ``-D merged=``).
+
+.. list-table:: Phase margins of the drawn stage, from its extraction (CI run of d6fd8a0)
    :header-rows: 1
 
    * - Corner
@@ -348,19 +599,31 @@ Curves
 
 .. figure:: plots/response.png
 
-   Differential gain at the typical corner, code 8, in both ranges, with
-   stage 1 extracted (``make sim-tt`` on the circuits of commit b7ca3f4).
+   Differential gain at the typical corner, code 8, in both ranges, on the
+   transistors with stage 1 extracted (``make sim-tt`` on the circuits of
+   commit b7ca3f4).
 
 .. figure:: plots/psrr.png
 
    Differential PSRR at the typical corner, at the trimmed code, mismatch
-   sample 1, with stage 1 extracted (``make sweep-psrr`` on the circuits of
-   commit b7ca3f4).
+   sample 1, on the transistors with stage 1 extracted (``make sweep-psrr``
+   on commit 54c5791, table in doc/results/sweep_psrr.rst). PSRR here is the
+   signal gain over the supply gain, so it turns negative above the cutoff,
+   where the signal path falls faster than the supply path.
 
-Not yet characterised
----------------------
+.. figure:: plots/codes.png
+
+   Cutoff against code over its nominal, on the model at tt, slow and fast
+   in both ranges (``make sweep-codes`` on commit 54c5791, table in
+   doc/results/sweep_codes.rst).
+
+The layout of stage 1 is shown above, under Drawn stage 1.
+
+Limits of the characterisation
+------------------------------
 
 Stages 2 and 3 and the references are simulated from their schematics, with
 junction areas from each device's finger layout and estimated wire loads.
-The Verilog-A model, its agreement with the transistors and its code sweep
-are not built yet.
+Only stage 1 is drawn. The model holds at the corner of its block runs and
+leaves out distortion, noise and temperature, as described under Behavioural
+model. The settling after a range change was not simulated.

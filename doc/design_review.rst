@@ -27,7 +27,8 @@ operating-point decks.
        the true DC load. Stage 2 is kept at high impedance. R2 and the stage 1
        capacitor ratio are predistorted from an OTA block run at tt.
      - ac, trim and stab at every corner (gain_min, gain_max, stopband,
-       cutoff_trimmed, pm_dm)
+       cutoff_trimmed, pm_dm), and the model bench's OTA gain in place
+       (ota_gain_in_place_1 and ota_gain_in_place_23)
    * - R2
      - Slow corner: the tune PMOS carries 59% of G3 far from its zero-TC point,
        so the trimmed cutoff moves +7% to +12% at -40 C and -4% to -7% at 85 C.
