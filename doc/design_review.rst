@@ -43,8 +43,8 @@ operating-point decks.
      - Span set to 0.80 to 1.25 of the code 8 cutoff, 1.6% quantisation
        budget, taps set from a servo sweep.
      - trim (tune_monotonic, cutoff_trimmed), step_max_pct and the end-code
-       cutoffs in its log. The span reached is 0.79 to 1.20 at tt, short of
-       1.25 at the top, and stays open in signoff/pending (tune_span).
+       cutoffs in its log. The span now reaches 0.797 to 1.262 at tt (see L1),
+       and the model's code sweep (make sweep-codes) shows it at every corner.
    * - R4
      - A fixed 0.568 Vpp input gives 1.6 Vpp only at exactly 9.0 dB. At 8.5 dB
        the output is 1.51 Vpp and THD reads 0.7 to 1.2 dB too good.

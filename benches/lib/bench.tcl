@@ -75,7 +75,8 @@ proc bench::deck {name temp params body} {
 proc bench::run {name} {
     variable dir
     set log [file join $dir $name.log]
-    set status [catch {exec ngspice -b [file join $dir $name.sp] >& $log} message]
+    # line-buffered, so that a note on stderr never splits a printed line
+    set status [catch {exec stdbuf -oL ngspice -b [file join $dir $name.sp] >& $log} message]
     set text [read_file $log]
     if {[regexp -line {^(Error|.*[Ff]atal|.*simulation\(s\) aborted|.*Timestep too small|.*doAnalyses:).*$} $text line]} {
         error "bench: $name: $line"

@@ -121,7 +121,7 @@ proc model::gate_card {} {
         regexp {^v\(vcm\) = (\S+)} $line -> vcm($code)
     }
     if {[llength $gates] != 16 || [array size vcm] != 16} {
-        error "model: [llength $gates] gate voltages in tune.log, not 16"
+        error "model: [llength $gates] gate voltages and [array size vcm] common modes in tune.log, not 16 each"
     }
     list ".model tune_gate gazalf_tune_gate [join $gates]" \
         [expr {$vcm(0) - $vtune(0)}] [expr {$vcm(15) - $vtune(15)}]
