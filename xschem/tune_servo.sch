@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 190 0 1 {name=l3 sig_type=std_logic lab=nx}
 C {lab_pin.sym} -20 160 0 0 {name=l4 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 160 0 1 {name=l5 sig_type=std_logic lab=vss}
 T {cascode of the ib diode} 120 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=M2 l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=7.6p as=10.6p pd=41.52u ps=62.12u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=M2 l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=15.2p as=18.2p pd=83.04u ps=103.64u}
 C {lab_pin.sym} 20 290 0 1 {name=l6 sig_type=std_logic lab=nx}
 C {lab_pin.sym} 20 350 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 320 0 0 {name=l8 sig_type=std_logic lab=nb}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 20 510 0 1 {name=l11 sig_type=std_logic lab=nx3}
 C {lab_pin.sym} -20 480 0 0 {name=l12 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 480 0 1 {name=l13 sig_type=std_logic lab=vss}
 T {cascoded 1:1 copy to the PMOS bias} 120 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 640 0 0 {name=M4 l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=7.6p as=10.6p pd=41.52u ps=62.12u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 640 0 0 {name=M4 l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=15.2p as=18.2p pd=83.04u ps=103.64u}
 C {lab_pin.sym} 20 610 0 1 {name=l14 sig_type=std_logic lab=nx3}
 C {lab_pin.sym} 20 670 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 640 0 0 {name=l16 sig_type=std_logic lab=nb}
@@ -174,7 +174,7 @@ C {sg13g2_pr/cap_cmim.sym} 2500 1440 0 0 {name=C49 model=cap_cmim w=36.5u l=36.5
 C {lab_pin.sym} 2500 1410 0 0 {name=l238 sig_type=std_logic lab=vi_o}
 C {lab_pin.sym} 2500 1470 0 0 {name=l239 sig_type=std_logic lab=vss}
 T {dominant pole of the V-to-I loop} 2540 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 0 0 0 {name=M50 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=5.44p pd=16.76u ps=33.36u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 0 0 0 {name=M50 l=4u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6.08p as=8.48p pd=33.52u ps=50.12u}
 C {lab_pin.sym} 3020 -30 0 1 {name=l240 sig_type=std_logic lab=a1t}
 C {lab_pin.sym} 3020 30 0 1 {name=l241 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2980 0 0 0 {name=l242 sig_type=std_logic lab=nb}
@@ -210,12 +210,12 @@ C {lab_pin.sym} 3020 830 0 1 {name=l261 sig_type=std_logic lab=loop_o}
 C {lab_pin.sym} 2980 800 0 0 {name=l262 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 3020 800 0 1 {name=l263 sig_type=std_logic lab=vdd}
 T {5x the load for zero systematic offset} 3120 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 960 0 0 {name=M56 l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=7.6p as=10.6p pd=41.52u ps=62.12u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 960 0 0 {name=M56 l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=15.2p as=18.2p pd=83.04u ps=103.64u}
 C {lab_pin.sym} 3020 930 0 1 {name=l264 sig_type=std_logic lab=loop_o}
 C {lab_pin.sym} 3020 990 0 1 {name=l265 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2980 960 0 0 {name=l266 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 3020 960 0 1 {name=l267 sig_type=std_logic lab=vss}
-T {second stage sink 10 uA, wide so vtune reaches 0.3 V} 3120 940 0 0 0.2 0.2 {}
+T {second stage sink 10 uA, wide for 0.1 V of margin at vtune 0.28 V (fast, code 15)} 3120 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 1120 0 0 {name=C57 model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 1090 0 0 {name=l268 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 3000 1150 0 0 {name=l269 sig_type=std_logic lab=cz}
@@ -270,7 +270,7 @@ C {lab_pin.sym} 3520 30 0 1 {name=l293 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3480 0 0 0 {name=l294 sig_type=std_logic lab=lv_i}
 C {lab_pin.sym} 3520 0 0 1 {name=l295 sig_type=std_logic lab=vss}
 T {level sink, 2 uA, long L so its gain into nd is near 1} 3620 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 160 0 0 {name=M61 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=1.36p pd=8.68u ps=8.68u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 160 0 0 {name=M61 l=8u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.72p pd=8.76u ps=17.36u}
 C {lab_pin.sym} 3520 130 0 1 {name=l296 sig_type=std_logic lab=a3t}
 C {lab_pin.sym} 3520 190 0 1 {name=l297 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3480 160 0 0 {name=l298 sig_type=std_logic lab=nb}
