@@ -126,11 +126,11 @@ operating-point decks.
        code 15, the top of the tuning span (1.20 of the code 8 cutoff).
      - High
      - The trimmed-cutoff row runs six samples at every corner, each trimmed
-       on its own. The taps were respaced for 0.797 to 1.262 of the code 8
-       cutoff at tt, with steps of 2.8% to 3.4%. Five of six slow samples
-       pick code 14. The slowest (-21.0% untrimmed) still picks code 15, and
-       the fastest fast sample code 0, both within 3.6%. That spare code is
-       open in signoff/pending (tune_span_margin).
+       on its own. The taps were respaced for 0.79 to 1.25 of the code 8
+       cutoff at tt, with steps of 2.8% to 3.5%, and the whole string was
+       scaled so that code 8 sits about 3% above nominal. The slowest slow
+       sample then picks code 14 and keeps code 15 above it (failure note on
+       the spare code).
      - trim with six samples (cutoff_trimmed), tune_monotonic
    * - L2
      - Slow corner, code 0: THD was -66.1 dBc without mismatch, and -63.4 dBc
