@@ -92,8 +92,8 @@ sim-tt: netlist model layout lvs-netlist extract
 	signoff sim $(CONFIG) ac --corner tt
 	tclsh benches/plot_response.tcl build/signoff/gazalf.sim.ac/spec/ac doc/plots/response.png
 
-# the commit that a recorded sweep ran on
-COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)$(shell git diff --quiet HEAD 2>/dev/null || echo +changes)
+# the commit that a recorded sweep ran on, marked when files outside doc/ differ from it
+COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)$(shell git diff --quiet HEAD -- . ':!doc' 2>/dev/null || echo +changes)
 
 # PSRR from 1 kHz to 10 MHz at the typical corner, at the trimmed code,
 # recorded in doc/results
