@@ -50,13 +50,17 @@ The digital pins take 3.3 V CMOS levels. Nothing in the filter is clocked.
 Tuning
 ------
 
-The code moves the cutoff from 0.797 to 1.262 of its code 8 value, in steps
-of 2.8% from code 0 to code 8 and 3.4% from code 8 to code 15. The code is
-chosen once at 27 C, in the 500 kHz range, as the one whose cutoff is
-nearest the nominal, and the same code then serves both ranges. At tt it is
-code 8, at the slow corner code 14 and at the fast corner code 1. With
-mismatch, the slowest of six samples at the slow corner takes code 15 and
-the fastest at the fast corner code 0, both still within 3.6% of nominal.
+The code moves the cutoff from 0.790 to 1.256 of its code 8 value in the
+500 kHz range (0.790 to 1.247 in the 100 kHz range), in steps of about 2.8%
+from code 0 to code 8 and 3.4% from code 8 to code 15. Code 8 sits about
+2% above nominal at tt, so that a slow part keeps a code above the one it
+trims to. The code is chosen once at 27 C, in the 500 kHz range, as the one
+whose cutoff is nearest the nominal, and the same code then serves both
+ranges. At tt it is code 7, at the slow corner code 13 and at the fast
+corner code 0. With mismatch, the slowest of six samples at the slow corner
+(-17.9% untrimmed) takes code 14, with code 15 still above it, and the
+fastest at the fast corner (+27.2%) code 0. Every sample trims to within
+4.5% of nominal from -40 to 85 C.
 
 Each R3 is an rppd resistor in parallel with an sg13_hv PMOS in triode, and
 at code 8 the PMOS carries 58% of the conductance. The rppd part is that
@@ -102,7 +106,7 @@ shows a transient while the banks switch, which was not simulated.
 Characteristics
 ---------------
 
-All figures in this table come from the CI run of commit d6fd8a0 on
+All figures in this table come from the CI run of commit 289e659 on
 2026-12-24 (``.ci/run`` on a clean clone, ``signoff run`` over the tt, slow
 and fast corners). The transistor rows simulate stage 1 from its extraction,
 and stages 2 and 3 and the references from their schematics, with junction
@@ -123,61 +127,60 @@ fell.
      - Over corners (where)
    * - Passband gain, 10 Hz to half the cutoff, code 8
      - 8.5 to 9.5 dB
-     - 9.09 to 9.19 dB
-     - 8.87 (fast, 500 kHz) to 9.44 dB (slow, 500 kHz)
+     - 9.09 to 9.18 dB
+     - 8.87 (fast, 500 kHz) to 9.43 dB (slow, 500 kHz)
    * - Passband gain at the trimmed code, -40 to 85 C
      - 8.5 to 9.5 dB
      - 9.01 to 9.30 dB
-     - 8.80 (fast, 500 kHz) to 9.30 dB (tt, 500 kHz)
+     - 8.79 (fast, 500 kHz) to 9.30 dB (tt, 500 kHz)
    * - Cutoff at code 8, 27 C
      - none
-     - 98.3 kHz, 492.8 kHz
-     - -19.2% (slow) to +22.0% (fast) of nominal
+     - 101.5 kHz, 508.9 kHz
+     - -16.5% (slow, 100 kHz) to +26.0% (fast, 500 kHz) of nominal
    * - Cutoff at code 0 and code 15, 27 C
      -
-     - 78.4 and 123.4 kHz, 392.7 and 621.5 kHz
+     - 80.2 and 126.6 kHz, 401.8 and 639.3 kHz
      -
    * - Cutoff step between adjacent codes
      - at least 0.1%
-     - 2.85% to 3.40%
-     - 2.81% (fast, 100 kHz) smallest, 3.41% (slow, 500 kHz) largest
+     - 2.77% to 3.45%
+     - 2.74% (slow, 100 kHz) smallest, 3.46% (slow, 500 kHz) largest
    * - Trimmed cutoff error, -40 to 85 C, six mismatch samples
      - at most 8%
-     - 3.87%
-     - 4.35% (slow, 100 kHz, sample 6)
+     - 3.58%
+     - 4.48% (slow, 100 kHz, sample 6)
    * - Trim code chosen at 27 C
      -
-     - 8
-     - 14 (slow), 1 (fast)
+     - 7
+     - 13 (slow), 0 (fast)
    * - Cutoff at the trimmed code, -40 / 27 / 85 C, 100 kHz range
      -
-     - 100.6 / 98.3 / 96.2 kHz
-     - 100.6 / 98.3 / 96.0 kHz (slow)
+     - 100.9 / 98.6 / 96.5 kHz
+     - 102.1 / 99.6 / 97.5 kHz (fast)
    * - Cutoff at the trimmed code, -40 / 27 / 85 C, 500 kHz range
      -
-     - 504.0 / 492.8 / 482.4 kHz
-     - 507.4 / 496.2 / 485.4 kHz (slow)
+     - 505.5 / 494.4 / 484.0 kHz
+     - 510.8 / 498.6 / 487.9 kHz (fast)
    * - Stopband attenuation at four times the nominal cutoff, code 8
      - at least 60 dB
-     - 73.2 dB
-     - 63.1 dB (fast, 500 kHz)
+     - 71.5 dB
+     - 61.4 dB (fast, 500 kHz)
    * - Differential PSRR at 100 kHz, 12 mismatch samples
      - at least 45 dB (55 dB stretch)
      - 67.5 dB
      - 67.2 dB (slow, 100 kHz, sample 3)
-   * - THD at 1.6 Vpp differential output, tone at a fifth of the cutoff,
-       codes 0, 8 and 15
+   * - THD at 1.6 Vpp differential output, tone at a fifth of the cutoff, codes 0, 8 and 15
      - at most -60 dBc (-70 dBc stretch)
-     - -80.5 dBc (code 0), -83.5 dBc (code 8)
-     - -71.0 dBc (slow, code 0, 500 kHz)
+     - -86.6 dBc (code 8, 100 kHz)
+     - -74.2 dBc (slow, code 8, 100 kHz)
    * - THD at code 0, slow corner, six mismatch samples
      - at most -60 dBc
      -
-     - -62.5 dBc (500 kHz, sample 4)
+     - -67.3 dBc (500 kHz, sample 4)
    * - Input-referred noise, 10 Hz to the cutoff, 85 C
      - at most 60 uVrms
-     - 27.1 uV (100 kHz), 49.6 uV (500 kHz)
-     - 49.7 uV (fast, 500 kHz)
+     - 27.0 uV (100 kHz), 49.5 uV (500 kHz)
+     - 49.9 uV (fast, 500 kHz)
    * - Supply current
      - at most 5 mA (tt)
      - 4.51 mA
@@ -193,23 +196,23 @@ fell.
    * - Saturation margin of every device meant to be saturated, codes 0, 8, 15
      - at least 0.1 V
      - 0.136 V
-     - 0.119 V (fast)
+     - 0.110 V (fast, servo M2)
    * - Phase margin, differential loops of the biquads
      - at least 45 deg
-     - 63.7 deg
-     - 62.0 deg (slow, 100 kHz)
+     - 63.8 deg
+     - 62.2 deg (slow, 100 kHz)
    * - Phase margin, common-mode loops
      - at least 45 deg
      - 80.4 deg
      - 79.3 deg (fast, 500 kHz)
    * - Phase margin, V-to-I, tune servo and level loops at codes 0, 8 and 15
      - at least 45 deg
-     - 67.4 deg
-     - 67.3 deg (fast)
+     - 67.9 deg
+     - 67.9 deg (tt)
    * - Model: cutoff against the transistors, code 8
      - at most 3%
-     - 0.40% (500 kHz), 0.09% (100 kHz)
-     - 0.46% (fast, 500 kHz)
+     - 0.35% (500 kHz), 0.07% (100 kHz)
+     - 0.39% (fast, 500 kHz)
    * - Model: OTA gain in place, stage 1
      - at least 120
      - 155.6
@@ -218,9 +221,6 @@ fell.
      - at least 50
      - 81.0 (stage 2)
      - 69.8 (fast, stage 2)
-
-The noise at 85 C in the 500 kHz range comes mostly from stage 1's tune PMOS
-pair, about two thirds of the output noise power at tt.
 
 Behavioural model
 -----------------
@@ -264,7 +264,7 @@ transistor filter use the same corner, so the model takes no figure from
 another run. Each OTA is run alone from its schematic, for stage 1 too,
 while the transistor filter takes stage 1 from its extraction.
 
-.. list-table:: Cutoff at code 8, model against transistors (model bench, CI run of d6fd8a0)
+.. list-table:: Cutoff at code 8, model against transistors (model bench, CI run of 289e659)
    :header-rows: 1
 
    * - Corner
@@ -274,34 +274,34 @@ while the transistor filter takes stage 1 from its extraction.
      - Error
    * - tt
      - 500 kHz
-     - 492.3 kHz
-     - 494.3 kHz
-     - +0.40%
+     - 508.5 kHz
+     - 510.2 kHz
+     - +0.35%
    * - tt
      - 100 kHz
-     - 98.21 kHz
-     - 98.30 kHz
-     - +0.09%
+     - 101.43 kHz
+     - 101.50 kHz
+     - +0.07%
    * - slow
      - 500 kHz
-     - 415.2 kHz
-     - 417.1 kHz
-     - +0.45%
+     - 428.5 kHz
+     - 430.1 kHz
+     - +0.37%
    * - slow
      - 100 kHz
-     - 82.57 kHz
-     - 82.69 kHz
-     - +0.15%
+     - 85.21 kHz
+     - 85.29 kHz
+     - +0.10%
    * - fast
      - 500 kHz
-     - 596.8 kHz
-     - 599.5 kHz
-     - +0.46%
+     - 615.8 kHz
+     - 618.2 kHz
+     - +0.39%
    * - fast
      - 100 kHz
-     - 119.21 kHz
-     - 119.31 kHz
-     - +0.08%
+     - 122.98 kHz
+     - 123.05 kHz
+     - +0.06%
 
 The OTAs in place give the same check from the other side. The bench reads
 each OTA's gain in the running filter, its output over its input at 10 Hz,
@@ -309,7 +309,7 @@ on the transistors and on the model. The gain in place is what holds Q and
 the cutoff against the OTA's finite gain, and the design needs at least 120
 in stage 1 and 50 in the others.
 
-.. list-table:: OTA figures at tt (model bench, CI run of d6fd8a0)
+.. list-table:: OTA figures at tt (model bench, CI run of 289e659)
    :header-rows: 1
 
    * - Stage
@@ -325,28 +325,28 @@ in stage 1 and 50 in the others.
      - 7590
      - 167 MHz
      - 155.6 / 155.6
-     - 98.1 / 97.9 MHz
+     - 98.4 / 97.7 MHz
    * - 2
      - 7.52 mS
      - 374 kOhm
      - 2810
      - 95.7 MHz
      - 81.0 / 81.0
-     - 72.3 / 63.5 MHz
+     - 71.9 / 63.1 MHz
    * - 3
      - 5.50 mS
      - 378 kOhm
      - 2080
      - 78.7 MHz
      - 118.0 / 118.0
-     - 62.4 / 53.5 MHz
+     - 61.6 / 53.0 MHz
 
 The unity-gain frequency in place lies about a hundred times above the
 cutoff, where the transistor OTA's higher poles and feedthrough count. The
 model holds only the fold pole, so it reads 12 to 14% low there in stages 2
 and 3. Near the cutoff the model and the transistors agree, as the first
-table shows. The tune PMOS fit misses the block run by at most 0.25% at tt
-and 0.59% over the corners (slow, stage 2), over the codes' gate voltages.
+table shows. The tune PMOS fit misses the block run by at most 0.29% at tt
+and 0.52% over the corners (fast, stage 1), over the codes' gate voltages.
 
 To simulate the model at a corner, run ``make model`` and then
 ``signoff sim signoff/gazalf.toml model --corner tt``. The run folder of
@@ -364,24 +364,23 @@ temperature stay with the transistors.
 
 ``make sweep-codes`` runs all 16 codes in both ranges on the model at tt,
 slow and fast. The cutoff rises with every code at every corner, in steps of
-2.68% to 3.43%, and at tt codes 0 and 15 reach 0.795 and 1.256 of the
+2.73% to 3.48%, and at tt codes 0 and 15 reach 0.789 and 1.252 of the
 code 8 cutoff in the 500 kHz range. The recorded table is
 doc/results/sweep_codes.rst, and the curve is under Curves.
 
 Crossings
 ---------
 
-Outside CI, trim, stab and op ran at the crossings of the corners, once
-with stage 1 from its schematic and once from its extraction:
+Outside CI, trim, stab and op ran at the crossings of the corners, with
+stage 1 from its extraction, by ``make crossings`` on the circuits of commit
+1f64f32:
 
 .. code-block:: text
 
-   signoff sim benches/crossings.toml trim stab op --corner tt,slow,fast,ff_3v0_hot,ss_3v0_cold_fast_passives,ff_3v6_hot_slow_passives,sf,fs --schematic --samples 0
-   make crossings
+   signoff sim benches/crossings.toml trim stab op --corner ff_3v0_hot,ss_3v0_cold_fast_passives,ff_3v6_hot_slow_passives,sf,fs --samples 0 --out build/crossings
 
-Both ran on commit baf5415, whose circuits are those of b7ca3f4. The table
-gives the extraction's figures. Gain and error are the worse of the two
-ranges, and the margins the worst over stages, codes and ranges.
+Gain and error are the worse of the two ranges, and the margins the worst
+over stages, codes and ranges.
 
 .. list-table::
    :header-rows: 1
@@ -396,44 +395,44 @@ ranges, and the margins the worst over stages, codes and ranges.
      - pm_bias
      - op_margin
    * - ff, 3.0 V, 85 C, fast passives
-     - 1
-     - 3.18%
-     - 8.74 to 9.03 dB
-     - 2.87 to 3.45%
-     - 62.3 deg
-     - 67.5 deg
-     - 0.119 V
+     - 0
+     - 3.71%
+     - 8.73 to 9.03 dB
+     - 2.79 to 3.49%
+     - 62.4 deg
+     - 68.3 deg
+     - 0.110 V
    * - ss, 3.0 V, -40 C, fast passives
      - 1
-     - 3.63%
-     - 8.70 to 9.02 dB
-     - 2.85 to 3.44%
-     - 57.3 deg
-     - 63.0 deg
+     - 3.53%
+     - 8.75 to 9.02 dB
+     - 2.74 to 3.50%
+     - 57.5 deg
+     - 63.4 deg
      - 0.143 V
    * - ff, 3.6 V, 85 C, slow passives
-     - 14
-     - 2.70%
+     - 13
+     - 2.81%
      - 8.91 to 9.30 dB
-     - 2.81 to 3.35%
-     - 67.6 deg
-     - 70.9 deg
-     - 0.128 V
+     - 2.76 to 3.39%
+     - 67.7 deg
+     - 71.4 deg
+     - 0.115 V
    * - sf, 3.3 V, 27 C
-     - 8
-     - 3.73%
+     - 7
+     - 3.43%
      - 9.01 to 9.30 dB
-     - 2.84 to 3.39%
-     - 63.8 deg
-     - 67.5 deg
-     - 0.138 V
+     - 2.76 to 3.44%
+     - 63.9 deg
+     - 68.0 deg
+     - 0.135 V
    * - fs, 3.3 V, 27 C
-     - 8
-     - 3.80%
+     - 7
+     - 3.49%
      - 9.01 to 9.30 dB
-     - 2.85 to 3.41%
-     - 63.6 deg
-     - 67.3 deg
+     - 2.79 to 3.46%
+     - 63.7 deg
+     - 67.9 deg
      - 0.134 V
 
 The common-mode margins are 79.1 deg or more at every crossing. Two
@@ -442,10 +441,9 @@ OTA's MPX in stage 1 had no saturation margin, and at ss, 3.0 V, -40 C with
 fast passives the bias follower M3 had 0.084 V and the gain at the trimmed
 code fell to 8.61 dB. Both were mended (failure notes on saturation margins
 and on the droop at the end codes). Neither is a corner of
-signoff/gazalf.toml, because five corners would take CI past 30 minutes, so
-both stand in signoff/pending with these figures. On the schematic the
-lowest gain at the trimmed code is 8.65 dB at ss, 3.0 V, -40 C with fast
-passives, and the extraction raises it to 8.70 dB.
+signoff/gazalf.toml. The rows took 934 s at three corners in the CI run of
+289e659, so five corners would bring CI to about 29 minutes, too near the
+30 minutes it aims at. Both stand in signoff/pending with these figures.
 
 Drawn stage 1
 -------------
@@ -491,15 +489,15 @@ GDS with a script of our own.
 Schematic against extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The same rows at tt, slow and fast with stage 1 from its schematic (its
-LVS netlist, which has no wire loads, ``signoff sim benches/crossings.toml trim
-stab op --corner tt,slow,fast --schematic --samples 0`` on commit baf5415,
-whose circuits are those of b7ca3f4) against the extraction in the CI run
-of b7ca3f4. Stage 1's C1
-had been lowered by 1.5 pF, the floating equivalent of the 2.9 pF of wiring
-on each drawn x node, after an earlier extraction showed stage 1's pole 1%
-low and 0.1 dB more gain near 250 kHz at the slow corner. Each cell gives
-the schematic's figure, then the extraction's.
+The same rows at tt, slow and fast with stage 1 from its schematic (its LVS
+netlist, which has no wire loads) against the extraction in the CI run of
+289e659. The schematic figures come from ``signoff sim benches/crossings.toml
+trim stab op --corner tt,slow,fast --schematic --samples 0`` on commit
+1f64f32, whose circuits are those of 289e659. Stage 1's C1 had been lowered
+by 1.5 pF, the floating equivalent of the 2.9 pF of wiring on each drawn x
+node, after an earlier extraction showed stage 1's pole 1% low and 0.1 dB
+more gain near 250 kHz at the slow corner. Each cell gives the schematic's
+figure, then the extraction's.
 
 .. list-table::
    :header-rows: 1
@@ -510,38 +508,38 @@ the schematic's figure, then the extraction's.
      - Stage 1 differential margin
      - Stage 1 common-mode margin
    * - tt, 500 kHz
-     - 494.4 to 492.8 kHz (-0.32%)
-     - 9.010 / 9.233 to 9.011 / 9.303 dB
-     - 81.5 to 79.8 deg
-     - 87.0 to 84.6 deg
+     - 496.0 to 494.4 kHz (-0.33%)
+     - 9.010 / 9.232 to 9.011 / 9.302 dB
+     - 81.7 to 80.0 deg
+     - 87.1 to 84.7 deg
    * - tt, 100 kHz
-     - 98.4 to 98.3 kHz (-0.03%)
-     - 9.010 / 9.287 to 9.011 / 9.300 dB
-     - 66.3 to 63.9 deg
-     - 89.0 to 87.3 deg
+     - 98.66 to 98.63 kHz (-0.03%)
+     - 9.010 / 9.286 to 9.011 / 9.299 dB
+     - 66.4 to 64.1 deg
+     - 89.1 to 87.4 deg
    * - slow, 500 kHz
-     - 496.8 to 496.2 kHz (-0.11%)
-     - 8.916 / 9.289 to 8.983 / 9.289 dB
-     - 80.5 to 78.7 deg
+     - 496.2 to 495.6 kHz (-0.11%)
+     - 8.918 / 9.289 to 8.986 / 9.289 dB
+     - 80.7 to 78.9 deg
      - 87.7 to 85.5 deg
    * - slow, 100 kHz
-     - 98.3 to 98.3 kHz (+0.03%)
-     - 8.838 / 9.289 to 8.851 / 9.289 dB
-     - 64.4 to 62.0 deg
-     - 89.4 to 88.0 deg
+     - 98.17 to 98.19 kHz (+0.03%)
+     - 8.841 / 9.289 to 8.854 / 9.289 dB
+     - 64.5 to 62.2 deg
+     - 89.5 to 88.1 deg
    * - fast, 500 kHz
-     - 503.0 to 501.4 kHz (-0.32%)
-     - 8.720 / 9.032 to 8.797 / 9.029 dB
-     - 82.2 to 80.6 deg
-     - 86.2 to 83.7 deg
+     - 500.3 to 498.6 kHz (-0.35%)
+     - 8.709 / 9.032 to 8.787 / 9.029 dB
+     - 82.5 to 80.8 deg
+     - 86.3 to 83.7 deg
    * - fast, 100 kHz
-     - 100.2 to 100.2 kHz (-0.04%)
-     - 8.789 / 9.035 to 8.804 / 9.049 dB
-     - 66.7 to 64.4 deg
-     - 88.5 to 86.6 deg
+     - 99.68 to 99.64 kHz (-0.04%)
+     - 8.780 / 9.032 to 8.795 / 9.042 dB
+     - 66.8 to 64.5 deg
+     - 88.6 to 86.7 deg
 
-The extraction takes 1.4 to 2.5 degrees from stage 1's loops and moves the
-trimmed cutoff by 0.3% at most. The trim picks the same code in every case.
+The extraction takes 1.4 to 2.6 degrees from stage 1's loops and moves the
+trimmed cutoff by 0.35% at most. The trim picks the same code in every case.
 
 Magic extracts each of the stage's 728 fingers as a device of its own, which
 made every simulation of the whole filter about five times slower.
@@ -550,9 +548,10 @@ widths and junction areas summed (layout/merge_fingers.tcl), and both
 configurations simulate that netlist. At tt in the 100 kHz range the merged
 netlist gave the same cutoff and gain as the per-finger one to five
 digits, and a stage 1 differential margin of 63.9 degrees against 67.7
-degrees (``signoff sim`` of ac and stab, with and without ``-D merged=``).
+degrees (``signoff sim`` of ac and stab, with and without ``-D merged=``, on
+the circuits of commit b7ca3f4).
 
-.. list-table:: Phase margins of the drawn stage, from its extraction (CI run of d6fd8a0)
+.. list-table:: Phase margins of the drawn stage, from its extraction (CI run of 289e659)
    :header-rows: 1
 
    * - Corner
@@ -561,30 +560,30 @@ degrees (``signoff sim`` of ac and stab, with and without ``-D merged=``).
      - Common-mode loop
    * - tt
      - 100 kHz
-     - 63.9 deg
-     - 87.3 deg
+     - 64.1 deg
+     - 87.4 deg
    * - tt
      - 500 kHz
-     - 79.8 deg
-     - 84.6 deg
+     - 80.0 deg
+     - 84.7 deg
    * - slow
      - 100 kHz
-     - 62.0 deg
-     - 88.0 deg
+     - 62.2 deg
+     - 88.1 deg
    * - slow
      - 500 kHz
-     - 78.7 deg
+     - 78.9 deg
      - 85.5 deg
    * - fast
      - 100 kHz
-     - 64.4 deg
-     - 86.6 deg
+     - 64.5 deg
+     - 86.7 deg
    * - fast
      - 500 kHz
-     - 80.6 deg
+     - 80.8 deg
      - 83.7 deg
 
-The row pm_drawn asks for 45 deg; the worst is 62.0 deg (slow, 100 kHz).
+The row pm_drawn asks for 45 deg; the worst is 62.2 deg (slow, 100 kHz).
 Here the stage's loops are opened in the whole filter (gazalf_open), with
 stages 2 and 3, the references and the fixture from the schematics.
 
@@ -600,21 +599,20 @@ Curves
 .. figure:: plots/response.png
 
    Differential gain at the typical corner, code 8, in both ranges, on the
-   transistors with stage 1 extracted (``make sim-tt`` on the circuits of
-   commit b7ca3f4).
+   transistors with stage 1 extracted (``make sim-tt`` on commit ee4039d).
 
 .. figure:: plots/psrr.png
 
    Differential PSRR at the typical corner, at the trimmed code, mismatch
    sample 1, on the transistors with stage 1 extracted (``make sweep-psrr``
-   on commit 54c5791, table in doc/results/sweep_psrr.rst). PSRR here is the
+   on commit ee4039d, table in doc/results/sweep_psrr.rst). PSRR here is the
    signal gain over the supply gain, so it turns negative above the cutoff,
    where the signal path falls faster than the supply path.
 
 .. figure:: plots/codes.png
 
    Cutoff against code over its nominal, on the model at tt, slow and fast
-   in both ranges (``make sweep-codes`` on commit 54c5791, table in
+   in both ranges (``make sweep-codes`` on commit ee4039d, table in
    doc/results/sweep_codes.rst).
 
 The layout of stage 1 is shown above, under Drawn stage 1.

@@ -128,7 +128,7 @@ operating-point decks.
      - The trimmed-cutoff row runs six samples at every corner, each trimmed
        on its own. The taps were respaced for 0.79 to 1.25 of the code 8
        cutoff at tt, with steps of 2.8% to 3.5%, and the whole string was
-       scaled so that code 8 sits about 3% above nominal. The slowest slow
+       scaled so that code 8 sits about 2% above nominal. The slowest slow
        sample then picks code 14 and keeps code 15 above it (failure note on
        the spare code).
      - trim with six samples (cutoff_trimmed), tune_monotonic

@@ -18,12 +18,13 @@ Cause
 
 Fix
   The top resistor of the tap string is 166.6 um instead of 216.8 um, which
-  raises every tap 13.5% and puts code 8 about 3% above nominal at tt. The
-  ib diode M2 of the servo and its mirrors M4, M50, M56 and M61 are twice as
-  wide at the same currents, so M56 keeps 0.117 V at vtune 0.281 V. In a
-  trim run at slow and fast (six samples each, both ranges), the slow
-  samples picked codes 13 and 14 and the fast ones 0 and 1, all within
-  4.5% over temperature.
+  raises every tap 13.5% and puts code 8 about 2% above nominal at tt
+  (it was 1.6% below). The ib diode M2 of the servo and its mirrors M4,
+  M50, M56 and M61 are twice as wide at the same currents, so M56 keeps
+  0.117 V at vtune 0.281 V. In the CI run of 289e659 the slow samples
+  picked codes 13 and 14 and the fast ones 0 and 1, all within 4.5% over
+  temperature, and the smallest saturation margin is 0.110 V (servo M2,
+  fast).
 
 Check
   trim (cutoff_trimmed, tune_monotonic), op (op_margin), stab (pm_bias), and

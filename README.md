@@ -22,12 +22,12 @@ from rppd resistors, cap_cmim arrays and a folded-cascode OTA with resistive
 common-mode feedback. R3 of every stage is an rppd resistor in parallel with
 an sg13_hv PMOS in triode. The tune servo holds a replica of that PMOS,
 centred on the common mode vcm, at the conductance that the DAC tap sets in
-an rppd resistor, so the code moves the cutoff from 0.80 to 1.26 of its
-code 8 value in steps of 2.8% to 3.4%, and the tune follows rppd over process
+an rppd resistor, so the code moves the cutoff from 0.79 to 1.26 of its
+code 8 value in steps of 2.8% to 3.5%, and the tune follows rppd over process
 and temperature. Stage 1 is drawn (layout/biquad_q1932.tcl), and every row
 of the whole filter simulates its extraction. A Verilog-A model of the
 filter (model/) takes its OTA and tune figures from block runs at each
-corner and agrees with the transistors' cutoff within 0.5%.
+corner and agrees with the transistors' cutoff within 0.4%.
 doc/datasheet.rst describes the pins, the tuning, the drawn stage, the model
 and the measured figures.
 
@@ -36,11 +36,12 @@ and the measured figures.
 doc/datasheet.rst is the product's front page. It gives every row's figure
 at typical and worst over corners and mismatch, with the run that made it,
 and whether it comes from the model, the schematics or the extracted
-stage 1. The last CI run, `.ci/run` on a clean clone of commit d6fd8a0,
-ended SIGNOFF OPEN on both configurations: every binding row is met, and
-the open items are those of signoff/pending (the kit's recommended
-chip-wide MIM area, the two crossings mended outside CI, and the margin of
-the tune span under mismatch). `make test` took 1205 s on 8 cores, and the whole of `.ci/run` 1207 s.
+stage 1. The last CI run, `.ci/run` on a clean clone of commit 289e659,
+ended SIGNOFF PASS on signoff/gazalf.toml, where every row is met, and
+SIGNOFF OPEN on signoff/biquad_q1932.toml, whose one open item is the kit's
+recommended chip-wide MIM area (MIM.gR, in signoff/pending). `make test`
+took 1101 s on 8 cores, and the whole of `.ci/run` 1104 s. signoff/pending
+also lists the two crossings that were mended outside CI.
 
 ## Use
 
