@@ -362,6 +362,11 @@ conductance does not depend on vds), no slewing or output limit of the
 OTA and no noise, so THD, noise, PSRR and the trimmed cutoff over
 temperature stay with the transistors.
 
+The planted circuit fault tests/faults/ota_tail_narrow.patch draws the OTA's
+tail device at a tenth of its width. The model takes the lost gm from its
+block run, and the row ota_gain_in_place_23 fails, which the faults check of
+``signoff run`` requires.
+
 ``make sweep-codes`` runs all 16 codes in both ranges on the model at tt,
 slow and fast. The cutoff rises with every code at every corner, in steps of
 2.73% to 3.48%, and at tt codes 0 and 15 reach 0.789 and 1.252 of the
