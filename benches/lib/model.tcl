@@ -2,7 +2,6 @@
 
 namespace eval model {
     variable stages {1 biquad_q1932 2 biquad_q0707 3 biquad_q0518}
-    variable files {ota tune_pmos tune_gate}
 }
 
 # A deck of the blocks alone: header, cells, supply, reference and bias cell
@@ -23,10 +22,6 @@ proc model::load {name {pattern AC*}} {
 
 proc model::real_axis {plot name} {
     lmap value [gazalf::vec $plot $name] {lindex $value 0}
-}
-
-proc model::negate {values} {
-    lmap z $values {list [expr {-[lindex $z 0]}] [expr {-[lindex $z 1]}]}
 }
 
 # The design's stages, as written in spice/
@@ -76,7 +71,8 @@ proc model::ota_cards {} {
         set gm [gazalf::cre [lindex $gm_f 0]]
         set fnd [gazalf::pole_hz $freqs $gm_f]
         # the sense source carries the input current from its minus end
-        lassign [gazalf::admittance_gc $freqs [negate [gazalf::vec $gm_run i(vip$stage)]] 1e6] - cin
+        set yin [lmap z [gazalf::vec $gm_run i(vip$stage)] {gazalf::cmul $z {-1.0 0.0}}]
+        lassign [gazalf::admittance_gc $freqs $yin 1e6] - cin
         # each side is driven with 0.5 V, so its admittance is -2 i
         set yout [lmap z [gazalf::vec $rout_run i(vop$stage)] {gazalf::cmul $z {-2.0 0.0}}]
         lassign [gazalf::admittance_gc $freqs $yout 1e6] gout cout
