@@ -21,14 +21,14 @@ foreach corner $corners {
     }
 }
 
+set codes {}
+for {set code 0} {$code < 16} {incr code} {lappend codes $code}
 foreach range {1 0} fnom {500e3 100e3} name {{500 kHz} {100 kHz}} {
     foreach corner $corners {
         set fcs [dict get $cutoffs $corner,$range]
         if {[llength $fcs] != 16} {
             error "plot_codes: $corner range $range has [llength $fcs] codes, not 16"
         }
-        set codes {}
-        for {set code 0} {$code < 16} {incr code} {lappend codes $code}
         lappend curves "$corner, $name" [list $codes [lmap fc $fcs {expr {$fc / $fnom}}]]
         set steps [gazalf::steps_pct $fcs]
         set low [lindex [gazalf::worst $steps min] 0]

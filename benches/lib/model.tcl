@@ -170,7 +170,6 @@ proc model::tune_cards {low high} {
 
 # Every block run, then the model's cards and stages written to the run folder
 proc model::build {} {
-    variable stages
     set cards [ota_cards]
     lassign [gate_card] gate low high
     lappend cards $gate

@@ -1,5 +1,13 @@
 # Subcircuits of a SPICE netlist and the MOS devices under a top cell
 
+# The words of a card before its first name=value parameter
+proc ::gazalf::Nodes {words} {
+    lmap word $words {
+        if {[string match *=* $word]} break
+        set word
+    }
+}
+
 # Subcircuit name -> dict of ports and instance lines, all lower case. The
 # first definition of a name wins, as with a cell that replaces its own file.
 proc ::gazalf::spice_subckts {text} {
@@ -30,10 +38,7 @@ proc ::gazalf::spice_subckts {text} {
                     error "spice_subckts: .subckt $current is not closed"
                 }
                 set current [lindex $words 1]
-                set ports [lmap word [lrange $words 2 end] {
-                    if {[string match *=* $word]} break
-                    set word
-                }]
+                set ports [Nodes [lrange $words 2 end]]
                 set body {}
             }
             .ends {
@@ -72,10 +77,7 @@ proc ::gazalf::mos_devices {subckts cell prefix {models {sg13_hv_nmos sg13_hv_pm
         if {![string match x* $name]} {
             continue
         }
-        set nodes [lmap word [lrange $words 1 end] {
-            if {[string match *=* $word]} break
-            set word
-        }]
+        set nodes [Nodes [lrange $words 1 end]]
         set model [lindex $nodes end]
         if {$model in $models} {
             if {[llength $nodes] != 5} {
@@ -102,10 +104,7 @@ proc ::gazalf::model_stage {subckts cell} {
     set tunes 0
     foreach words [dict get $subckts $cell lines] {
         set name [lindex $words 0]
-        set nodes [lmap word [lrange $words 1 end] {
-            if {[string match *=* $word]} break
-            set word
-        }]
+        set nodes [Nodes [lrange $words 1 end]]
         set model [lindex $nodes end]
         if {[string match x* $name] && $model eq "ota"} {
             if {[llength $nodes] != 11} {
