@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 PYTHON_EXE := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 export PYTHON_EXE
 
-LEAVES := ota bias tune_dac tune_servo range_driver
+LEAVES := ota bias tune_dac tune_servo range_driver vga
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 

@@ -13,7 +13,7 @@ Vdiff diff 0 DC 0 AC 1
 Vcm cm 0 1.65
 Esp sp cm diff 0 0.5
 Esn sn cm diff 0 -0.5
-Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 vdd 0 gazalf
+Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 vdd 0 gazalf
 }
 append body ".control\nnoise v(outp,outn) Vdiff dec 20 10 $fnom 1\nsetplot noise2\nprint all\necho bench_done\n.endc"
 bench::deck noise $bench::temp [dict create range $range code $code] $body

@@ -12,19 +12,23 @@ proc margin {figure label T freqs} {
     gazalf::figure $figure [dict get $result pm_deg]
 }
 
-foreach {stage outp outn} {1 o1p o1n 2 o2p o2n 3 outp outn} {
+foreach {name stage outp outn} {
+    biquad1 1 o1p o1n  biquad2 2 o2p o2n  biquad3 3 o3p o3n  vga 4 outp outn  vga_g7 4_g7 outp outn
+} {
+    set loop [string index $stage 0]
     lassign [load dm${stage}_v] freqs run1
     lassign [load dm${stage}_i] - run2
     set args {}
     foreach plot [list $run1 $run2] {
-        lappend args [gazalf::vec $plot i(vx${stage}p)] [gazalf::vec $plot i(vx${stage}n)] \
+        lappend args [gazalf::vec $plot i(vx${loop}p)] [gazalf::vec $plot i(vx${loop}n)] \
             [gazalf::vec $plot v($outp)] [gazalf::vec $plot v($outn)]
     }
-    margin pm_dm_deg biquad$stage [gazalf::tian_loop_gain_dm {*}$args] $freqs
+    margin pm_dm_deg $name [gazalf::tian_loop_gain_dm {*}$args] $freqs
 }
 
 foreach {name loop node figure} {
     c1 c1 cmo1 pm_cm_deg  c2 c2 cmo2 pm_cm_deg  c3 c3 cmo3 pm_cm_deg
+    c4 c4 cmo4 pm_cm_deg  c4_g7 c4 cmo4 pm_cm_deg
     b b bias_o pm_bias_deg
     s0 s servo_o pm_bias_deg  s8 s servo_o pm_bias_deg  s15 s servo_o pm_bias_deg
     v0 v vi_o pm_bias_deg  v8 v vi_o pm_bias_deg  v15 v vi_o pm_bias_deg

@@ -7,6 +7,7 @@ Drawn biquad_q1932 loop gains, its differential and common-mode loops opened in 
 .include $ROOT/build/netlist/tune_dac.spice
 .include $ROOT/build/netlist/tune_servo.spice
 .include $ROOT/build/netlist/range_driver.spice
+.include $ROOT/build/netlist/vga.spice
 .include $ROOT/benches/fixture.spice
 
 Vdd vdd 0 {vdd}
@@ -14,10 +15,11 @@ Vsp sp 0 1.65
 Vsn sn 0 1.65
 
 * the whole filter with only stage 1's two loops open
-Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 vdd 0
+Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 vdd 0
 + o1p f1p o1n f1n cmo1 cmi1
 + o2p o2p o2n o2n cm2 cm2
-+ outp outn cm3 cm3
++ o3p o3p o3n o3n cm3 cm3
++ outp outn cm4 cm4
 + bl bl sl sl vl vl ll ll gazalf_open
 
 * Each probe is a 0 V source from the driving side to the driven side and a

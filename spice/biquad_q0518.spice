@@ -5,9 +5,9 @@
 * R1: 16.0 k sets the stage impedance and loads the stage before it
 XR1P inp xp vss rppd w=1.0u l=30.18u b=1 m=1
 XR1N inn xn vss rppd w=1.0u l=30.18u b=1 m=1
-* R2: 23.08 k, raised from 22.60 k to restore 3 dB against the OTA gain in place
-XR2P fbn xp vss rppd w=1.0u l=43.88u b=1 m=1
-XR2N fbp xn vss rppd w=1.0u l=43.88u b=1 m=1
+* R2: 23.43 k, raised from 22.60 k to restore 3 dB against the OTA gain in place with the VGA input as load
+XR2P fbn xp vss rppd w=1.0u l=44.565u b=1 m=1
+XR2N fbp xn vss rppd w=1.0u l=44.565u b=1 m=1
 * R3: 22.3 k, 42% of the R3 conductance at code 8 (9.37 k in all, equal to G1 + G2)
 * The fixed part carries 42% so that the PMOS weighs little in THD at code 0, and
 * no more, so that the PMOS never falls below threshold there.
@@ -66,13 +66,14 @@ XCLP1 outp vss cap_cmim w=54.72u l=54.72u m=1
 XCLN0 outn vss cap_cmim w=54.72u l=54.72u m=1
 XCLN1 outn vss cap_cmim w=54.72u l=54.72u m=1
 
-* wire loads
-XWxp xp vss cparasitic C=40f
-XWxn xn vss cparasitic C=40f
-XWb1a b1a vss cparasitic C=80f
-XWb1b b1b vss cparasitic C=80f
-XWb2p b2p vss cparasitic C=60f
-XWb2n b2n vss cparasitic C=60f
+* wire loads, with the MIM bottom plates at 10.5 aF/um2 as stage 1's extraction
+* shows: each bank node is all bottom plate, and x carries one C1 half's
+XWxp xp vss cparasitic C=100f
+XWxn xn vss cparasitic C=100f
+XWb1a b1a vss cparasitic C=250f
+XWb1b b1b vss cparasitic C=250f
+XWb2p b2p vss cparasitic C=380f
+XWb2n b2n vss cparasitic C=380f
 XWvgp vgp vss cparasitic C=20f
 XWvgn vgn vss cparasitic C=20f
 XWoutp outp vss cparasitic C=50f

@@ -58,13 +58,14 @@ XCLP1 outp vss cap_cmim w=68.26u l=68.26u m=1
 XCLN0 outn vss cap_cmim w=68.26u l=68.26u m=1
 XCLN1 outn vss cap_cmim w=68.26u l=68.26u m=1
 
-* wire loads
-XWxp xp vss cparasitic C=40f
-XWxn xn vss cparasitic C=40f
-XWb1a b1a vss cparasitic C=60f
-XWb1b b1b vss cparasitic C=60f
-XWb2p b2p vss cparasitic C=40f
-XWb2n b2n vss cparasitic C=40f
+* wire loads, with the MIM bottom plates at 10.5 aF/um2 as stage 1's extraction
+* shows: each bank node is all bottom plate, and x carries one C1 half's
+XWxp xp vss cparasitic C=100f
+XWxn xn vss cparasitic C=100f
+XWb1a b1a vss cparasitic C=230f
+XWb1b b1b vss cparasitic C=230f
+XWb2p b2p vss cparasitic C=180f
+XWb2n b2n vss cparasitic C=180f
 XWvgp vgp vss cparasitic C=20f
 XWvgn vgn vss cparasitic C=20f
 XWoutp outp vss cparasitic C=50f

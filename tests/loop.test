@@ -150,4 +150,53 @@ test margin-1.5 {inverted analytic loop} -body {
     gazalf::phase_margin $freqs $T
 } -returnCodes error -match glob -result {phase_margin: loop sign*}
 
+# Inverting amplifier loop gain from closed-loop node voltages
+proc closed_loop {gain beta} {
+    set vin 1.0
+    set vout [expr {$gain * (1.0 - $beta) * $vin / (1.0 + $gain * $beta)}]
+    list $vin [expr {$vout / $gain}] $vout
+}
+
+proc amplifier_deck {name {edits {}}} {
+    set directory [makeDirectory $name]
+    run_deck inverting_amp.cir $directory $edits
+    lassign [gazalf::ac_run [file join $directory inverting_amp.raw]] - plot
+    lmap {p n} {v(ip) v(in) v(sp) v(sn) v(outp) v(outn)} {
+        gazalf::cre [gazalf::csub [lindex [gazalf::vec $plot $p] 0] [lindex [gazalf::vec $plot $n] 0]]
+    }
+}
+
+test inverting-1.1 {unity setting, OTA gain 100} -body {
+    gazalf::inverting_loop_gain {*}[closed_loop 100 0.5]
+} -match relative -result {50 1e-9}
+
+test inverting-1.2 {highest setting, OTA gain 300} -body {
+    gazalf::inverting_loop_gain {*}[closed_loop 300 [expr {40.0 / 488.9}]]
+} -match relative -result {24.5449 1e-4}
+
+test inverting-1.3 {ngspice amplifier, Rf = 4 Rin} -body {
+    gazalf::inverting_loop_gain {*}[amplifier_deck inverting_deck]
+} -match relative -result {60 1e-6}
+
+test inverting-1.4 {twice the OTA gain doubles the loop gain} -body {
+    gazalf::inverting_loop_gain {*}[amplifier_deck inverting_deck_double {gain=300 gain=600}]
+} -match relative -result {120 1e-6}
+
+test inverting-1.5 {OTA inputs crossed} -body {
+    gazalf::inverting_loop_gain {*}[closed_loop -100 0.5]
+} -returnCodes error -match glob -result {*not negative feedback*}
+
+test inverting-1.6 {summing nodes swapped} -body {
+    lassign [closed_loop 100 0.5] vin vsum vout
+    gazalf::inverting_loop_gain $vin [expr {-$vsum}] $vout
+} -returnCodes error -match glob -result {inverting_loop_gain:*}
+
+test inverting-1.7 {garbled voltage} -body {
+    gazalf::inverting_loop_gain 1.0 nan 0.98
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test inverting-1.8 {no error voltage} -body {
+    gazalf::inverting_loop_gain 1.0 0 1.0
+} -returnCodes error -match glob -result {*no finite feedback factor*}
+
 cleanupTests

@@ -10,6 +10,7 @@ C {opin.sym} 240 -400 0 0 {name=p2 lab=ib1}
 C {opin.sym} 360 -400 0 0 {name=p3 lab=ib2}
 C {opin.sym} 480 -400 0 0 {name=p4 lab=ib3}
 C {opin.sym} 600 -400 0 0 {name=p5 lab=ib4}
+C {opin.sym} 660 -400 0 0 {name=p5a lab=ib5}
 C {opin.sym} 720 -400 0 0 {name=p6 lab=loop_o}
 C {ipin.sym} 840 -400 0 0 {name=p7 lab=loop_i}
 C {iopin.sym} 960 -400 0 0 {name=p8 lab=vdd}
@@ -92,13 +93,13 @@ C {lab_pin.sym} 1020 190 0 1 {name=l41 sig_type=std_logic lab=ib1}
 C {lab_pin.sym} 980 160 0 0 {name=l42 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 1020 160 0 1 {name=l43 sig_type=std_logic lab=vdd}
 T {matched to M30} 1120 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 320 0 0 {name=M32 l=2u w=17.5u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.7p as=3.7p pd=22.96u ps=22.96u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 320 0 0 {name=M32 l=2u w=15u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.85p as=3.6p pd=17.28u ps=22.88u}
 C {lab_pin.sym} 1020 290 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 350 0 1 {name=l45 sig_type=std_logic lab=xib2}
 C {lab_pin.sym} 980 320 0 0 {name=l46 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1020 320 0 1 {name=l47 sig_type=std_logic lab=vdd}
-T {7 units = 14 uA} 1120 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 480 0 0 {name=M33 l=1u w=17.5u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.7p as=3.7p pd=22.96u ps=22.96u}
+T {6 units = 12 uA, stage 2 has gain in place to spare} 1120 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 480 0 0 {name=M33 l=1u w=15u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.85p as=3.6p pd=17.28u ps=22.88u}
 C {lab_pin.sym} 1020 450 0 1 {name=l48 sig_type=std_logic lab=xib2}
 C {lab_pin.sym} 1020 510 0 1 {name=l49 sig_type=std_logic lab=ib2}
 C {lab_pin.sym} 980 480 0 0 {name=l50 sig_type=std_logic lab=pa}
@@ -278,3 +279,19 @@ C {lab_pin.sym} 2520 350 0 1 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2480 320 0 0 {name=l154 sig_type=std_logic lab=su}
 C {lab_pin.sym} 2520 320 0 1 {name=l155 sig_type=std_logic lab=vss}
 T {kicks the mirror on from zero current} 2620 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2560 0 0 {name=M42 l=2u w=10u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.9p as=2.65p pd=11.52u ps=17.12u}
+C {lab_pin.sym} 1020 2530 0 1 {name=l200 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 2590 0 1 {name=l201 sig_type=std_logic lab=xib5}
+C {lab_pin.sym} 980 2560 0 0 {name=l202 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1020 2560 0 1 {name=l203 sig_type=std_logic lab=vdd}
+T {4 units = 8 uA for the VGA} 1120 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2720 0 0 {name=M43 l=1u w=10u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.9p as=2.65p pd=11.52u ps=17.12u}
+C {lab_pin.sym} 1020 2690 0 1 {name=l204 sig_type=std_logic lab=xib5}
+C {lab_pin.sym} 1020 2750 0 1 {name=l205 sig_type=std_logic lab=ib5}
+C {lab_pin.sym} 980 2720 0 0 {name=l206 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 1020 2720 0 1 {name=l207 sig_type=std_logic lab=vdd}
+T {matched to M42} 1120 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 2880 0 0 {name=C46 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 1000 2850 0 0 {name=l208 sig_type=std_logic lab=ib5}
+C {lab_pin.sym} 1000 2910 0 0 {name=l209 sig_type=std_logic lab=vss}
+T {ib5 runs past stage 3 to the VGA} 1040 2860 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ namespace eval model {
 proc model::block_deck {name body control} {
     set text "* $name\n[bench::header $bench::temp]\n.include $::env(SIGNOFF_NETLIST)\n"
     append text ".param vdd=$bench::vdd vref=$bench::vref\n"
-    append text "Vdd vdd 0 {vdd}\nVref vref 0 {vref}\nXbias vref vcm ib1 ib2 ib3 ib4 bl bl vdd 0 bias\n"
+    append text "Vdd vdd 0 {vdd}\nVref vref 0 {vref}\nXbias vref vcm ib1 ib2 ib3 ib4 ib5 bl bl vdd 0 bias\n"
     append text $body "\n.control\n" $control "echo bench_done\n.endc\n.end\n"
     set f [open [file join $bench::dir $name.sp] w]
     puts $f $text

@@ -78,3 +78,25 @@ proc ::gazalf::phase_margin {freqs T} {
     set phase [interp $freqs $phases $unity -logx]
     dict create pm_deg [expr {180.0 + $phase}] fu $unity
 }
+
+# DC loop gain in place of a fully differential inverting amplifier with a
+# resistive feedback network, from the node voltages of a closed-loop run:
+# vin across its input resistors, vsum across its summing nodes (OTA plus
+# input minus OTA minus input) and vout across its outputs. Each summing node
+# sits at (1 - beta) of its input plus beta of the opposite output, so
+#   beta = (vin - vsum) / (vin + vout)  and  T = (vout / vsum) beta.
+proc ::gazalf::inverting_loop_gain {vin vsum vout} {
+    check_numbers inverting_loop_gain "node voltages" [list $vin $vsum $vout]
+    if {$vsum == 0 || $vin + $vout == 0} {
+        error "inverting_loop_gain: the node voltages give no finite feedback factor"
+    }
+    set beta [expr {($vin - $vsum) / double($vin + $vout)}]
+    set gain [expr {$vout / double($vsum)}]
+    if {$beta <= 0 || $beta >= 1} {
+        error "inverting_loop_gain: feedback factor [format %.4g $beta] is not between 0 and 1"
+    }
+    if {$gain <= 0} {
+        error "inverting_loop_gain: the OTA gain is [format %.4g $gain], the loop is not negative feedback"
+    }
+    expr {$gain * $beta}
+}
