@@ -3,10 +3,11 @@ source [file join [file dirname [info script]] lib bench.tcl]
 
 # Switches, triode devices and start-up are left out: the DAC tree and its
 # inverters, the range driver, the bank gates, keepers and tune PMOS (gates on
-# sel, sel_b or vtune), the servo's replica and the bias start-up, and the
+# sel, sel_b or vtune), the VGA's gain switches and their inverters (gates on
+# the gain pins or their buffered lines), the servo's replica and the bias start-up, and the
 # drawn stage's dummies (drain on source).
 set skip_cells {tune_dac range_driver}
-set skip_gates {sel sel_b vtune}
+set skip_gates {sel sel_b vtune gain2 gain1 gain0 g2n g2b g1n g1b g0n g0b}
 set skip_devices {tune_servo {xm20 xm21 xm22 xm23} bias {xm80 xm81 xm82}}
 
 set checked {}
