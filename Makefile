@@ -31,7 +31,7 @@ build/model/%.osdi: model/%.va
 	@mkdir -p build/model
 	openvaf $< -o $@ > build/model/$*.log 2>&1 || { cat build/model/$*.log; exit 1; }
 
-build/model/stages.spice: model/stages.tcl tcl/gazalf/netlist.tcl spice/biquad_q1932.spice spice/biquad_q0707.spice spice/biquad_q0518.spice
+build/model/stages.spice: model/stages.tcl tcl/gazalf/netlist.tcl spice/biquad_q1932.spice spice/biquad_q0707.spice spice/biquad_q0518.spice build/netlist/vga.spice
 	@mkdir -p build/model
 	tclsh model/stages.tcl $@
 

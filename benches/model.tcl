@@ -3,6 +3,7 @@ source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib model.tcl]
 
 set range $env(SIGNOFF_RANGE)
+set settings {0 1 2 3 4 5 6 7}
 
 # Gain and unity-gain frequency of each OTA in place, the ratio of its output
 # to its input in the running filter: its own gain into its stage's load.
@@ -10,7 +11,8 @@ set range $env(SIGNOFF_RANGE)
 proc stage_nodes {core} {
     list {xdut.o1p xdut.o1n} [list ${core}x1.vgp ${core}x1.vgn] \
         {xdut.o2p xdut.o2n} [list ${core}x2.vgp ${core}x2.vgn] \
-        {outp outn} [list ${core}x3.vgp ${core}x3.vgn]
+        {xdut.o3p xdut.o3n} [list ${core}x3.vgp ${core}x3.vgn] \
+        {outp outn} [list ${core}sump ${core}sumn]
 }
 
 proc in_place {raw core label} {
@@ -34,23 +36,41 @@ proc in_place {raw core label} {
     return $gains
 }
 
-# transistors at code 8
+# transistors at code 8, then the gain at a tenth of the cutoff at every setting
+set ftenth [expr {[bench::fnom $range] / 10.0}]
 set saves [concat {*}[stage_nodes xdut.xcore.]]
 set control ".control\nsave [join $saves]\nac dec 50 10 1g\n"
-append control "write [file join $bench::dir filter.raw] [join [lmap node $saves {string cat v($node)}]]\necho bench_done\n.endc"
+append control "write [file join $bench::dir filter.raw] [join [lmap node $saves {string cat v($node)}]]\n"
+foreach setting $settings {
+    append control "alterparam gain=$setting\nreset\nac lin 1 $ftenth $ftenth\n"
+    append control "write [file join $bench::dir filter_g$setting.raw] v(outp) v(outn)\n"
+}
+append control "echo bench_done\n.endc"
 bench::deck filter $bench::temp [dict create range $range code 8] "[bench::signal_lines]\n$control"
 bench::run filter
 
 # the model from block runs at this corner, at code 8
 model::build
 model::filter model [list $range 8] [concat {*}[stage_nodes xdut.]]
+model::filter model_gain [list $range 8] {outp outn} "lin 1 $ftenth $ftenth" $settings
 in_place filter.raw xdut.xcore. transistors
-lassign [in_place model_r${range}_c8.raw xdut. model] - gain2 gain3
+lassign [in_place model_r${range}_c8_g0.raw xdut. model] - gain2 gain3
 gazalf::figure ota23_gain_model [expr {min($gain2, $gain3)}]
+
+# gain at every setting, model beside transistors
+set worst 0.0
+foreach setting $settings {
+    set transistors [lindex [bench::gain_db filter_g$setting.raw] 1 end]
+    set model [lindex [bench::gain_db model_gain_r${range}_c8_g$setting.raw] 1 end]
+    puts [format "setting %d: gain at %g Hz, transistors %.3f dB, model %.3f dB" \
+        $setting $ftenth $transistors $model]
+    set worst [expr {max($worst, abs($model - $transistors))}]
+}
+gazalf::figure gain_settings_err_db $worst
 
 lassign [bench::gain_db filter.raw] freqs gain
 set fc_transistors [gazalf::f3db $freqs $gain]
-lassign [bench::gain_db model_r${range}_c8.raw] freqs gain
+lassign [bench::gain_db model_r${range}_c8_g0.raw] freqs gain
 set fc_model [gazalf::f3db $freqs $gain]
 gazalf::figure fc_transistors_hz $fc_transistors
 gazalf::figure fc_model_hz $fc_model

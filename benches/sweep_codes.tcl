@@ -9,14 +9,14 @@ foreach range {1 0} {
         lappend pairs $range $code
     }
 }
-model::filter codes $pairs {outp outn} 10meg
+model::filter codes $pairs {outp outn} {dec 50 10 10meg}
 
 set table [open [file join $bench::dir codes.txt] w]
 puts $table "# range code cutoff_hz, model at $env(SIGNOFF_CORNER)"
 foreach range {1 0} {
     set cutoffs {}
     for {set code 0} {$code < 16} {incr code} {
-        lassign [bench::gain_db codes_r${range}_c$code.raw] freqs gain
+        lassign [bench::gain_db codes_r${range}_c${code}_g0.raw] freqs gain
         lappend cutoffs [gazalf::f3db $freqs $gain]
         puts $table "$range $code [lindex $cutoffs end]"
     }

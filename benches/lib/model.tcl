@@ -2,6 +2,7 @@
 
 namespace eval model {
     variable stages {1 biquad_q1932 2 biquad_q0707 3 biquad_q0518}
+    variable vga {4 vga}
 }
 
 # A deck of the blocks alone: header, cells, supply, reference and bias cell
@@ -38,14 +39,29 @@ proc model::design {} {
 # the common mode through 1 GH. The outputs are shorted through 1 F for gm and
 # the input capacitance, then driven +-0.5 V for rout and cout. Returns one
 # card a stage.
+#
+# The VGA's OTA is drawn inside its cell, so the whole cell is run, setting 0,
+# with its summing nodes as the OTA's inputs. Its input and feedback ends are
+# driven with the summing node's own signal through 1 F, so that Rin, Rf and
+# CF carry no signal current and only the OTA's input is measured.
 proc model::ota_cards {} {
     variable stages
+    variable vga
     set body "Vsp sp 0 DC 0 AC 0.5\nVsn sn 0 DC 0 AC -0.5\n"
     set currents {}
     set control "op\n"
-    foreach {stage cell} $stages {
-        append body "Xota$stage ip$stage in$stage op$stage on$stage cm$stage cm$stage vcm ib$stage vdd 0 ota\n"
-        append body "Lfp$stage on$stage ip$stage 1g\nLfn$stage op$stage in$stage 1g\n"
+    foreach {stage cell} [concat $stages $vga] {
+        if {$cell eq "vga"} {
+            append body "Xota$stage rp$stage rn$stage op$stage on$stage fp$stage fn$stage cm$stage cm$stage vcm ib5"
+            append body " ip$stage in$stage 0 0 0 vdd 0 vga\n"
+            append body "Lrp$stage on$stage rp$stage 1g\nLrn$stage op$stage rn$stage 1g\n"
+            append body "Lfp$stage op$stage fp$stage 1g\nLfn$stage on$stage fn$stage 1g\n"
+            append body "Crp$stage rp$stage sp 1\nCfn$stage fn$stage sp 1\n"
+            append body "Crn$stage rn$stage sn 1\nCfp$stage fp$stage sn 1\n"
+        } else {
+            append body "Xota$stage ip$stage in$stage op$stage on$stage cm$stage cm$stage vcm ib$stage vdd 0 ota\n"
+            append body "Lfp$stage on$stage ip$stage 1g\nLfn$stage op$stage in$stage 1g\n"
+        }
         append body "Cip$stage ip$stage sip$stage 1\nVip$stage sip$stage sp 0\n"
         append body "Cin$stage in$stage sin$stage 1\nVin$stage sin$stage sn 0\n"
         append body "Cop$stage op$stage sop$stage 1\nVop$stage sop$stage 0 DC 0 AC 0\n"
@@ -55,7 +71,7 @@ proc model::ota_cards {} {
     }
     append control "ac dec 20 100 10g\nwrite [file join $bench::dir ota_gm.raw] [join $currents]\n"
     append control "alter vsp acmag=0\nalter vsn acmag=0\n"
-    foreach {stage cell} $stages {
+    foreach {stage cell} [concat $stages $vga] {
         append control "alter vop$stage acmag=0.5\nalter von$stage acmag=0.5\nalter von$stage acphase=180\n"
     }
     append control "ac dec 20 100 10g\nwrite [file join $bench::dir ota_rout.raw] [join $currents]\n"
@@ -66,7 +82,7 @@ proc model::ota_cards {} {
     set rout_run [load ota_rout]
     set freqs [real_axis $gm_run frequency]
     set cards {}
-    foreach {stage cell} $stages {
+    foreach {stage cell} [concat $stages $vga] {
         set gm_f [gazalf::csub_list [gazalf::vec $gm_run i(vop$stage)] [gazalf::vec $gm_run i(von$stage)]]
         set gm [gazalf::cre [lindex $gm_f 0]]
         set fnd [gazalf::pole_hz $freqs $gm_f]
@@ -183,8 +199,9 @@ proc model::build {} {
 }
 
 # The model filter, in the fixture's source and load, at each range and code
-# of a list of pairs, one AC run each to NAME_rRANGE_cCODE.raw
-proc model::filter {name pairs saves {fmax 1g}} {
+# of a list of pairs and each gain setting of a list, one AC run each, with
+# the sweep of an ac line, to NAME_rRANGE_cCODE_gGAIN.raw
+proc model::filter {name pairs saves {sweep {dec 50 10 1g}} {gains 0}} {
     variable stages
     set text "* $name\n[bench::header $bench::temp]\n"
     foreach {stage cell} $stages {
@@ -192,14 +209,16 @@ proc model::filter {name pairs saves {fmax 1g}} {
     }
     append text ".include [file join $bench::dir cards.spice]\n.include [file join $bench::dir stages.spice]\n"
     append text ".include [file join $bench::root model gazalf_model.spice]\n"
-    append text ".param vdd=$bench::vdd range=1 code=8\n"
+    append text ".param vdd=$bench::vdd range=1 code=8 gain=0\n"
     append text "Vdd vdd 0 {vdd}\nVsp sp 0 DC 1.65 AC 0.5\nVsn sn 0 DC 1.65 AC -0.5\n"
     append text "Rsp sp inp 1k\nRsn sn inn 1k\nCloadp outp 0 2p\nCloadn outn 0 2p\n"
-    append text "Xdut inp inn outp outn vdd 0 gazalf_model range={range} code={code}\n"
+    append text "Xdut inp inn outp outn vdd 0 gazalf_model range={range} code={code} gain={gain}\n"
     append text ".control\nsave [join $saves]\n"
     foreach {range code} $pairs {
-        append text "alterparam range=$range\nalterparam code=$code\nreset\nac dec 50 10 $fmax\n"
-        append text "write [file join $bench::dir ${name}_r${range}_c$code.raw] [join [lmap node $saves {string cat v($node)}]]\n"
+        foreach gain $gains {
+            append text "alterparam range=$range\nalterparam code=$code\nalterparam gain=$gain\nreset\nac $sweep\n"
+            append text "write [file join $bench::dir ${name}_r${range}_c${code}_g$gain.raw] [join [lmap node $saves {string cat v($node)}]]\n"
+        }
     }
     append text "echo bench_done\n.endc\n.end\n"
     set f [open [file join $bench::dir $name.sp] w]

@@ -124,3 +124,77 @@ proc ::gazalf::model_stage {subckts cell} {
     }
     append text ".ends ${cell}_model\n"
 }
+
+# The VGA of the behavioural model. The flat cell draws its OTA with the
+# bias and CMFB beside the resistors and gain switches, so the OTA is found by
+# its nets: every MOS that the gain pins do not drive, through their
+# inverters, is the OTA's, and so is every element on a net inside the OTA.
+# They become one Verilog-A device, inputs on sp/sn and outputs on outp/outn,
+# with the model CELL_ota. The resistors, CF capacitors, gain switches,
+# inverters and wire loads stay.
+proc ::gazalf::model_vga {subckts cell} {
+    if {![dict exists $subckts $cell]} {
+        error "model_vga: no subcircuit $cell"
+    }
+    set ports [dict get $subckts $cell ports]
+    foreach port {sp sn outp outn gain2 gain1 gain0 vdd vss} {
+        if {$port ni $ports} {
+            error "model_vga: $cell has no port $port"
+        }
+    }
+    set lines [dict get $subckts $cell lines]
+    set mos_models {sg13_hv_nmos sg13_hv_pmos}
+
+    # gain lines: the pins and their inverter outputs
+    set gain_nets {gain2 gain1 gain0}
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach words $lines {
+            lassign [Nodes [lrange $words 1 end]] drain gate source - model
+            if {$model in $mos_models && $gate in $gain_nets && $source in {vdd vss}
+                    && $drain ni $gain_nets} {
+                lappend gain_nets $drain
+                set grown 1
+            }
+        }
+    }
+
+    # nets inside the OTA
+    set inside {}
+    set devices 0
+    foreach words $lines {
+        set nodes [Nodes [lrange $words 1 end]]
+        if {[lindex $nodes end] in $mos_models && [lindex $nodes 1] ni $gain_nets} {
+            incr devices
+            foreach net [lrange $nodes 0 3] {
+                if {$net ni $ports && $net ni $inside} {
+                    lappend inside $net
+                }
+            }
+        }
+    }
+    if {$devices < 10} {
+        error "model_vga: only $devices OTA devices in $cell"
+    }
+
+    set text ".subckt ${cell}_model [join $ports]\nnota sp sn outp outn ${cell}_ota\n"
+    set kept 0
+    foreach words $lines {
+        set nodes [Nodes [lrange $words 1 end]]
+        set ota [expr {[lindex $nodes end] in $mos_models && [lindex $nodes 1] ni $gain_nets}]
+        foreach net [lrange $nodes 0 end-1] {
+            if {$net in $inside} {
+                set ota 1
+            }
+        }
+        if {!$ota} {
+            append text [join $words] \n
+            incr kept
+        }
+    }
+    if {$kept == 0} {
+        error "model_vga: nothing but the OTA in $cell"
+    }
+    append text ".ends ${cell}_model\n"
+}
