@@ -10,7 +10,7 @@ LEAVES := ota bias tune_dac tune_servo range_driver vga
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 
-.PHONY: all netlist model unit rules-test signoff test sim-tt sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings clean
+.PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -107,6 +107,20 @@ sweep-codes: netlist model
 	signoff sim benches/sweep_codes.toml sweep_codes --corner tt,slow,fast --out build/sweep_codes
 	GAZALF_COMMIT=$(COMMIT) tclsh benches/plot_codes.tcl build/sweep_codes/spec/sweep_codes doc/plots/codes.png \
 	  doc/results/sweep_codes.rst "make sweep-codes"
+
+# response at the eight gain settings at the typical corner, plotted to
+# doc/plots/vga.png and recorded in doc/results
+sim-vga: netlist model layout lvs-netlist extract
+	signoff sim $(CONFIG) vga --corner tt --samples 0 --out build/sim_vga
+	GAZALF_COMMIT=$(COMMIT) tclsh benches/plot_vga.tcl build/sim_vga/spec/vga doc/plots/vga.png \
+	  doc/results/vga_gain.rst "make sim-vga"
+
+# settling after a range change with a tone running, at the typical corner,
+# recorded in doc/results
+range-change: netlist model layout lvs-netlist extract
+	signoff sim benches/range_change.toml range_change --corner tt --samples 0 --out build/range_change
+	GAZALF_COMMIT=$(COMMIT) tclsh benches/record_range_change.tcl build/range_change/spec/range_change \
+	  doc/results/range_change.rst "make range-change"
 
 # trim, stab and op at the crossings of the corners, outside CI
 CROSSINGS := ff_3v0_hot,ss_3v0_cold_fast_passives,ff_3v6_hot_slow_passives,sf,fs

@@ -107,4 +107,57 @@ test stage-2.3 {unknown stage fails} -body {
     gazalf::model_stage [gazalf::spice_subckts $stage] nothing
 } -returnCodes error -match glob -result {*no subcircuit nothing*}
 
+set vga {
+.subckt vga inp inn outp outn fbp fbn cmo cmi vcm ib sp sn gain2 gain1 gain0 vdd vss
+XMIP foldn sp tail vss sg13_hv_nmos w=20u l=0.5u ng=2 m=1
+XMIN foldp sn tail vss sg13_hv_nmos w=20u l=0.5u ng=2 m=1
+XMT tail ib vss vss sg13_hv_nmos w=8u l=2u ng=2 m=1
+XMSP foldp pb vdd vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
+XMSN foldn pb vdd vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
+XMCP outp pc foldp vdd sg13_hv_pmos w=2u l=1u ng=1 m=1
+XMCN outn pc foldn vdd sg13_hv_pmos w=2u l=1u ng=1 m=1
+XMKP outp cmi vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
+XMKN outn cmi vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
+XMB ib ib vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
+XRSP outp vmid vss rppd w=0.5u l=100u m=1 b=4
+XMC1 cmo vmid vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
+XRIP inp sp vss rppd w=0.5u l=70u m=1 b=0
+XRF0 fbn r0 vss rppd w=0.5u l=70u m=1 b=0
+XRF1 fbn r1 vss rppd w=0.5u l=99u m=1 b=0
+XS0 r0 g0n sp vss sg13_hv_nmos w=5u l=0.45u ng=1 m=1
+XS1 r1 g0b sp vss sg13_hv_nmos w=5u l=0.45u ng=1 m=1
+XIA g0n gain0 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XIB g0b g0n vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XCW1 foldp vss cparasitic C=30f
+XCW2 sp vss cparasitic C=30f
+.ends
+}
+
+test vga-1.1 {the OTA and its inner nets become one device, switches and resistors stay} -body {
+    gazalf::model_vga [gazalf::spice_subckts $vga] vga
+} -result {.subckt vga_model inp inn outp outn fbp fbn cmo cmi vcm ib sp sn gain2 gain1 gain0 vdd vss
+nota sp sn outp outn vga_ota
+xrip inp sp vss rppd w=0.5u l=70u m=1 b=0
+xrf0 fbn r0 vss rppd w=0.5u l=70u m=1 b=0
+xrf1 fbn r1 vss rppd w=0.5u l=99u m=1 b=0
+xs0 r0 g0n sp vss sg13_hv_nmos w=5u l=0.45u ng=1 m=1
+xs1 r1 g0b sp vss sg13_hv_nmos w=5u l=0.45u ng=1 m=1
+xia g0n gain0 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xib g0b g0n vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xcw2 sp vss cparasitic c=30f
+.ends vga_model
+}
+
+test vga-2.1 {a cell without the gain pins fails} -body {
+    gazalf::model_vga [gazalf::spice_subckts [string map {{ gain2 gain1} { gain1}} $vga]] vga
+} -returnCodes error -match glob -result {*has no port gain2*}
+
+test vga-2.2 {a cell with too few OTA devices fails} -body {
+    gazalf::model_vga [gazalf::spice_subckts ".subckt vga inp inn outp outn sp sn gain2 gain1 gain0 vdd vss\nXRIP inp sp vss rppd w=1u l=9u\n.ends\n"] vga
+} -returnCodes error -match glob -result {*only 0 OTA devices*}
+
+test vga-2.3 {unknown cell fails} -body {
+    gazalf::model_vga [gazalf::spice_subckts $vga] nothing
+} -returnCodes error -match glob -result {*no subcircuit nothing*}
+
 cleanupTests

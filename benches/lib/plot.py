@@ -14,10 +14,10 @@ WIDTH, HEIGHT = 800, 500
 FRAME = db.DBox(80, 56, 780, 484)
 DECADES = (3, 7)
 CODES = (0, 15)
-CURVE_WIDTHS = [2.5, 2.0, 2.0, 2.0, 2.0, 2.0]
+CURVE_WIDTHS = [2.5, 2.0, 2.0, 2.0, 2.0, 2.0, 2.0, 2.0]
 # grid, axes, text and the curves by layer number
 COLOURS = {1: 0xD0D0D0, 2: 0x000000, 3: 0x000000, 10: 0x9400D3, 11: 0x009E73,
-           12: 0x0072B2, 13: 0xE69F00, 14: 0xD55E00, 15: 0x56B4E9}
+           12: 0x0072B2, 13: 0xE69F00, 14: 0xD55E00, 15: 0x56B4E9, 16: 0xCC79A7, 17: 0x7F7F7F}
 
 
 def read_curves(path):
