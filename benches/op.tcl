@@ -23,11 +23,25 @@ if {[llength $checked] < 50} {
     error "op: only [llength $checked] devices found to check"
 }
 
+# supply current by block at code 8: the drain current of every MOS with its
+# drain or source on vdd, summed under each instance of gazalf_open
+set supplied [gazalf::net_devices [bench::subckts] gazalf xdut vdd]
+if {[llength $supplied] < 20} {
+    error "op: only [llength $supplied] devices found on vdd"
+}
+
 set control ".control\n"
 foreach code {0 8 15} {
     append control "alterparam code=$code\nreset\nop\necho code $code\n"
     foreach device $checked {
         append control "print $device\[vds\]\nprint $device\[vdss\]\n"
+    }
+    if {$code == 8} {
+        append control "print vdd#branch\n"
+        foreach device $supplied {
+            lassign $device path model
+            append control "print @n.$path.n$model\[ide\]\n"
+        }
     }
 }
 append control "echo bench_done\n.endc"
@@ -55,6 +69,30 @@ foreach line [split [bench::read_file [file join $bench::dir op.log]] \n] {
 if {[dict size $margins] != [llength $checked]} {
     error "op: [dict size $margins] margins read for [llength $checked] devices"
 }
+
+# supply current by block, and what no MOS on vdd accounts for
+set total {}
+set blocks [dict create]
+foreach line [split [bench::read_file [file join $bench::dir op.log]] \n] {
+    if {[regexp {^vdd#branch = (\S+)$} $line -> value]} {
+        set total [expr {-$value}]
+    } elseif {[regexp {^@n\.xdut\.xcore\.([^.]+)\.\S+\[ide\] = (\S+)$} $line -> block value]} {
+        if {![dict exists $blocks $block]} {
+            dict set blocks $block 0.0
+        }
+        dict set blocks $block [expr {[dict get $blocks $block] + abs($value)}]
+    }
+}
+if {$total eq {} || [dict size $blocks] == 0} {
+    error "op: no supply current read at code 8"
+}
+set counted 0.0
+foreach block [lsort [dict keys $blocks]] {
+    set counted [expr {$counted + [dict get $blocks $block]}]
+    puts [format "supply %-8s %7.4f mA" $block [expr {1000 * [dict get $blocks $block]}]]
+}
+puts [format "supply %-8s %7.4f mA" rest [expr {1000 * ($total - $counted)}]]
+puts [format "supply %-8s %7.4f mA" total [expr {1000 * $total}]]
 
 set ranked [lsort -real -index 1 [lmap {path entry} $margins {list $path [lindex $entry 0] [lindex $entry 1]}]]
 foreach entry [lrange $ranked 0 9] {

@@ -67,6 +67,33 @@ test devices-2.2 {MOS with a missing node fails} -body {
     gazalf::mos_devices [gazalf::spice_subckts ".subckt bad a b\nXM1 a b a sg13_hv_nmos w=1u\n.ends\n"] bad x
 } -returnCodes error -match glob -result {*3 nodes, not 4*}
 
+test supply-1.1 {devices with drain or source on a port, through both levels} -body {
+    gazalf::net_devices [gazalf::spice_subckts $two_levels] outer xdut vss
+} -result {{xdut.xone.xm1 sg13_hv_nmos} {xdut.xtwo.xm1 sg13_hv_nmos} {xdut.xm9 sg13_hv_nmos}}
+
+set renamed {
+.subckt leaf p q
+XM1 q q p p sg13_hv_pmos w=1u l=1u
+.ends
+.subckt top vdd n m
+Xa vdd n leaf
+Xb m n leaf
+XM2 n n m m sg13_hv_nmos w=1u l=1u
+.ends
+}
+
+test supply-1.2 {a port followed under another local name, a like-named net elsewhere left out} -body {
+    gazalf::net_devices [gazalf::spice_subckts $renamed] top x vdd
+} -result {{x.xa.xm1 sg13_hv_pmos}}
+
+test supply-2.1 {a net that is not a port fails} -body {
+    gazalf::net_devices [gazalf::spice_subckts $two_levels] outer xdut a
+} -returnCodes error -match glob -result {*a is not a port of outer*}
+
+test supply-2.2 {an instance with too few nodes fails} -body {
+    gazalf::net_devices [gazalf::spice_subckts ".subckt leaf p q\n.ends\n.subckt top vdd\nXa vdd leaf\n.ends\n"] top x vdd
+} -returnCodes error -match glob -result {*1 nodes for the 2 ports of leaf*}
+
 set stage {
 .subckt stage inp inn outp outn vtune sel vdd vss
 XR1P inp xp vss rppd w=2u l=20u b=1 m=1

@@ -91,6 +91,54 @@ proc ::gazalf::mos_devices {subckts cell prefix {models {sg13_hv_nmos sg13_hv_pm
     return $devices
 }
 
+# Path and model of each MOS under cell with its drain or source on the net
+# top, one of cell's ports. Each subcircuit's ports are followed to the nets
+# they join above it, so a device counts under whatever local name it gives
+# the net.
+proc ::gazalf::net_devices {subckts cell prefix top} {
+    if {![dict exists $subckts $cell]} {
+        error "net_devices: no subcircuit $cell"
+    }
+    if {$top ni [dict get $subckts $cell ports]} {
+        error "net_devices: $top is not a port of $cell"
+    }
+    return [NetDevices $subckts $cell $prefix [dict create $top $top] $top]
+}
+
+# nets maps the local names of cell's ports that reach top to top
+proc ::gazalf::NetDevices {subckts cell prefix nets top} {
+    set models {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}
+    set devices {}
+    foreach words [dict get $subckts $cell lines] {
+        set name [lindex $words 0]
+        if {![string match x* $name]} {
+            continue
+        }
+        set nodes [Nodes [lrange $words 1 end]]
+        set model [lindex $nodes end]
+        set pins [lrange $nodes 0 end-1]
+        if {$model in $models} {
+            lassign $pins drain gate source
+            if {[dict exists $nets $drain] || [dict exists $nets $source]} {
+                lappend devices [list $prefix.$name $model]
+            }
+        } elseif {[dict exists $subckts $model]} {
+            set ports [dict get $subckts $model ports]
+            if {[llength $ports] != [llength $pins]} {
+                error "net_devices: $cell/$name has [llength $pins] nodes for the [llength $ports] ports of $model"
+            }
+            set inner [dict create]
+            foreach port $ports pin $pins {
+                if {[dict exists $nets $pin]} {
+                    dict set inner $port $top
+                }
+            }
+            lappend devices {*}[NetDevices $subckts $model $prefix.$name $inner $top]
+        }
+    }
+    return $devices
+}
+
 # A stage of the behavioural model: the subcircuit cell with its OTA and its
 # tune PMOS (gate on vtune) replaced by Verilog-A devices, which take the
 # models CELL_ota and CELL_tune. Every other line stays, so the stage keeps the
