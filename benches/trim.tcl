@@ -3,18 +3,32 @@ source [file join [file dirname [info script]] lib bench.tcl]
 
 set range $env(SIGNOFF_RANGE)
 set fnom [bench::fnom $range]
+# where the operating points of this case's decks start: the first probe's
+bench::start_point 27 [dict create range 1 code 8]
 
-# The code is searched in the high range and serves both ranges. In the high
-# range the sweep of every code is that search, and in the low range the
-# code is found by bisection beside the low range's own sweep.
-if {$range} {
+# The code is searched in the high range and serves both ranges. At a
+# nominal corner the sweep of every code in the high range is that search, and
+# in the low range the code is found by bisection beside the low range's own
+# sweep; the sweeps give the untrimmed cutoff, the steps and the end codes. A
+# mismatch sample (the corner's models with _mismatch) is read only for the
+# trimmed cutoff, so there the code is found by bisection alone and no range
+# is swept.
+set sample [regexp -line {^\.lib \S+ \w+_mismatch$} [bench::read_file $env(SIGNOFF_HEADER)]]
+if {$sample} {
+    set code [bench::trim_code]
+    puts "mismatch sample: code by bisection, no sweep of the 16 codes"
+    # the bisection's first probe is code 8 in the high range
+    if {$range} {
+        lassign [bench::gain_db probe_c8.raw] freqs gain
+        set untuned [expr {100.0 * ([gazalf::f3db $freqs $gain] / $fnom - 1.0)}]
+    }
+} elseif {$range} {
     lassign [bench::trim_search] code cutoffs
 } else {
     set code [bench::trim_code]
     bench::run [bench::code_sweep sweep $range 27]
     set cutoffs [bench::sweep_cutoffs sweep]
 }
-set steps [gazalf::steps_pct $cutoffs]
 
 # the chosen code at each temperature
 set errors {}
@@ -39,10 +53,16 @@ foreach temp {-40 27 85} {
 
 gazalf::figure trim_code $code
 gazalf::figure fc_err_pct [lindex [gazalf::worst $errors max] 0]
-gazalf::figure fc_untuned_pct [expr {100.0 * ([lindex $cutoffs 8] / $fnom - 1.0)}]
-gazalf::figure step_min_pct [lindex [gazalf::worst $steps min] 0]
-gazalf::figure step_max_pct [lindex [gazalf::worst $steps max] 0]
-gazalf::figure fc_code0_hz [lindex $cutoffs 0]
-gazalf::figure fc_code15_hz [lindex $cutoffs 15]
+if {$sample && $range} {
+    gazalf::figure fc_untuned_pct $untuned
+}
+if {!$sample} {
+    set steps [gazalf::steps_pct $cutoffs]
+    gazalf::figure fc_untuned_pct [expr {100.0 * ([lindex $cutoffs 8] / $fnom - 1.0)}]
+    gazalf::figure step_min_pct [lindex [gazalf::worst $steps min] 0]
+    gazalf::figure step_max_pct [lindex [gazalf::worst $steps max] 0]
+    gazalf::figure fc_code0_hz [lindex $cutoffs 0]
+    gazalf::figure fc_code15_hz [lindex $cutoffs 15]
+}
 gazalf::figure gain_trim_min_db [lindex [gazalf::worst $gains min] 0]
 gazalf::figure gain_trim_max_db [lindex [gazalf::worst $gains max] 0]

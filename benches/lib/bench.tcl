@@ -9,6 +9,8 @@ namespace eval bench {
     variable vdd $::env(SIGNOFF_VDD)
     variable temp $::env(SIGNOFF_TEMP)
     variable vref $::env(SIGNOFF_VREF)
+    # .nodeset file of this case's start point, once start_point has run
+    variable nodeset {}
 }
 
 proc bench::read_file {path} {
@@ -60,6 +62,10 @@ proc bench::deck {name temp params body} {
     variable vref
     set text "* $name\n[header $temp]\n.include $::env(SIGNOFF_NETLIST)\n[fixture]\n"
     append text ".param vdd=$vdd vref=$vref\n"
+    variable nodeset
+    if {$nodeset ne {}} {
+        append text ".include $nodeset\n"
+    }
     dict for {key value} $params {
         append text ".param $key=$value\n"
     }
@@ -84,6 +90,37 @@ proc bench::run {name} {
     if {![string match *bench_done* $text]} {
         error "bench: $name: ngspice did not finish ($message)"
     }
+}
+
+# The operating point of this case at the given temperature and parameters,
+# found from scratch (dynamic gmin stepping, some 1700 Newton iterations),
+# then given as .nodeset to every later deck of the case, whose operating
+# points then converge in some 20 iterations. A .nodeset is only where Newton
+# starts: each deck still solves its own circuit to the usual tolerances.
+proc bench::start_point {temp params} {
+    variable dir
+    variable nodeset
+    set nodes [file join $dir start_nodes.txt]
+    deck start $temp $params "[signal_lines]\n.control\nop\nprint all > $nodes\necho bench_done\n.endc"
+    run start
+    set lines {}
+    foreach line [split [read_file $nodes] \n] {
+        if {[string trim $line] eq {}} continue
+        if {![regexp {^(\S+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "bench: start point: unparsed line '$line'"
+        }
+        # device-internal nodes and branch currents carry a '#'
+        if {[string first # $name] >= 0} continue
+        lappend lines ".nodeset v($name)=$value"
+    }
+    if {[llength $lines] < 100} {
+        error "bench: start point: only [llength $lines] nodes in $nodes"
+    }
+    set path [file join $dir start.spice]
+    set f [open $path w]
+    puts $f "* start point of this case, written by bench::start_point\n[join $lines \n]"
+    close $f
+    set nodeset $path
 }
 
 # Differential gain in dB from a raw file of an AC run with v(outp) and v(outn).
