@@ -1,47 +1,89 @@
 # Gazalf
 
-Gazalf is a fully differential sixth-order Butterworth anti-aliasing filter for
-IHP SG13G2. It sits between a sensor front end and a SAR ADC, gives 9 dB of
-gain, and has two cutoffs, 100 kHz and 500 kHz, chosen by the range pin. A
-4-bit code trims the cutoff once at 27 C, and the trimmed cutoff then holds
-from -40 to 85 C. It runs from 3.3 V (3.0 to 3.6 V), takes a 1.2 V reference
-and drives 2 pF per side at a 1.65 V common mode.
+Gazalf is a fully differential sixth-order Butterworth anti-aliasing filter
+for IHP SG13G2, with a gain stage after it. It sits between a sensor front end
+and a SAR ADC. The filter gives 9 dB of gain and has two cutoffs, 100 kHz and
+500 kHz, chosen by the range pin. A 4-bit code trims the cutoff once at 27 C,
+and the trimmed cutoff then holds from -40 to 85 C. A resistive VGA after the
+filter adds 0 to 21 dB in 3 dB steps (pins gain2 to gain0, setting 0 = 0 dB),
+so the whole gives 9 to 30 dB, and it drives the ADC's sampling capacitor of
+2 pF per side at a 1.65 V common mode. It runs from 3.3 V (3.0 to 3.6 V) and
+takes a 1.2 V reference.
 
 ```
-          1k  +--------------+   +--------------+   +--------------+
- inp/inn -/\/-| biquad_q1932 |-->| biquad_q0707 |-->| biquad_q0518 |--> outp/outn
-              +--------------+   +--------------+   +--------------+
-                 |     ^  vtune (six tune PMOS gates)    ^
- vref --> bias --+---- | -------> ib1..ib3, vcm          |
- code3..0 --> tune_dac --> vtap --> tune_servo ----------+
- range --> range_driver --> sel, sel_b (C1 and C2 banks, five times the capacitance)
+          1k  +--------------+   +--------------+   +--------------+   +-----+
+ inp/inn -/\/-| biquad_q1932 |-->| biquad_q0707 |-->| biquad_q0518 |-->| vga |--> outp/outn
+              +--------------+   +--------------+   +--------------+   +-----+
+                 |     ^  vtune (six tune PMOS gates)    ^               ^  ^
+ vref --> bias --+---- | -------> ib1..ib3, ib5, vcm ----|---------------+  |
+ code3..0 --> tune_dac --> vtap --> tune_servo ----------+                  |
+ range --> range_driver --> sel, sel_b (C1 and C2 banks)     gain2..0 ------+
 ```
 
-Each stage is a multiple-feedback (Rauch) lowpass with 3 dB of gain, built
+Each biquad is a multiple-feedback (Rauch) lowpass with 3 dB of gain, built
 from rppd resistors, cap_cmim arrays and a folded-cascode OTA with resistive
 common-mode feedback. R3 of every stage is an rppd resistor in parallel with
 an sg13_hv PMOS in triode. The tune servo holds a replica of that PMOS,
 centred on the common mode vcm, at the conductance that the DAC tap sets in
-an rppd resistor, so the code moves the cutoff from 0.79 to 1.26 of its
-code 8 value in steps of 2.8% to 3.5%, and the tune follows rppd over process
-and temperature. Stage 1 is drawn (layout/biquad_q1932.tcl), and every row
-of the whole filter simulates its extraction. A Verilog-A model of the
-filter (model/) takes its OTA and tune figures from block runs at each
-corner and agrees with the transistors' cutoff within 0.4%.
-doc/datasheet.rst describes the pins, the tuning, the drawn stage, the model
-and the measured figures.
+an rppd resistor, so the code moves the cutoff from 0.79 to 1.25 of its
+code 8 value in steps of 2.6% to 3.4%, and the tune follows rppd over process
+and temperature. The VGA is a fully differential inverting amplifier: 40 k
+in, one of eight rppd feedback resistors chosen by a switch tree at the
+summing node, and its own folded-cascode OTA, sized for a loop gain of at
+least 20 at every setting. Stage 1 is drawn (layout/biquad_q1932.tcl), and
+every row of the whole simulates its extraction. A Verilog-A model of the
+whole (model/) takes its OTA and tune figures from block runs at each corner
+and agrees with the transistors' cutoff within 0.4% and their gain at every
+setting within 0.005 dB.
 
 ## Results
 
-doc/datasheet.rst is the product's front page. It gives every row's figure
-at typical and worst over corners and mismatch, with the run that made it,
-and whether it comes from the model, the schematics or the extracted
-stage 1. The last CI run, `.ci/run` on a clean clone of commit 289e659,
-ended SIGNOFF PASS on signoff/gazalf.toml, where every row is met, and
-SIGNOFF OPEN on signoff/biquad_q1932.toml, whose one open item is the kit's
-recommended chip-wide MIM area (MIM.gR, in signoff/pending). `make test`
-took 1101 s on 8 cores, and the whole of `.ci/run` 1104 s. signoff/pending
-also lists the two crossings that were mended outside CI.
+From the CI run of commit c9541f4 (`.ci/run` on a clean clone, 2026-12-24),
+over the tt, slow and fast corners, both ranges and, where a row asks, six or
+twelve mismatch samples, at gain setting 0 unless the row names another. The
+rows below the line are the project's own.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Gain, 10 Hz to half the cutoff, code 8 | 8.5 to 9.5 dB | 8.779 / 9.452 dB | fast, 100 kHz / slow, 500 kHz |
+| Stopband at four times the nominal cutoff | at least 60 dB | 61.63 dB | fast, 100 kHz |
+| Trimmed cutoff error, -40 to 85 C, 6 samples | at most 8% | 5.26% | fast, 500 kHz, sample 2 |
+| Untrimmed cutoff error, code 8 (reported) | none | -16.9% to +25.4% | slow / fast, 100 kHz |
+| Smallest cutoff step between codes | at least 0.1% | 2.59% | slow, 100 kHz |
+| PSRR at 100 kHz, 12 samples | at least 45 dB (55 stretch) | 55.46 dB | fast, 100 kHz, sample 1 |
+| THD at 1.6 Vpp, codes 0, 8, 15 | at most -60 dBc (-70 stretch) | -74.55 dBc | fast, code 15, 500 kHz |
+| Input-referred noise to the cutoff, 85 C | at most 60 uV | 52.42 uV | fast, 500 kHz |
+| Supply current, tt | at most 5 mA | 4.664 mA | tt |
+| Tone gain from power-up | 8.5 to 9.5 dB | 8.779 / 9.365 dB | fast, 100 kHz / slow, 500 kHz |
+| Output common mode | 1.6 to 1.7 V | 1.6484 V | fast |
+| Common mode after a supply ramp | 1.6 to 1.7 V | 1.6485 V | slow, 10 us ramp |
+| Phase margin, differential loops | at least 45 deg | 61.85 deg | slow, 100 kHz, stage 3 |
+| Phase margin, common-mode loops | at least 45 deg | 81.26 deg | fast, 500 kHz |
+| Phase margin, bias and servo loops | at least 45 deg | 67.92 deg | tt, servo at code 0 |
+| Model cutoff against the transistors | at most 3% | 0.38% | fast, 500 kHz |
+| VGA gain against 9 + 3k dB, every setting | at most 0.5 dB | 0.452 dB | slow, 500 kHz, setting 0 |
+| VGA step against 3 dB, 6 samples | at most 0.2 dB | 0.061 dB | fast, 500 kHz, sample 4 |
+| Cutoff shift over the gain settings | at most 2% | 0.031% | fast, 500 kHz |
+| THD at gain setting 7 | at most -60 dBc | -79.39 dBc | slow, 500 kHz |
+| Offset calibration rows (dcoc_residual, logic and flow) | | not built | signoff/pending |
+| Gain at the trimmed code, -40 to 85 C | 8.5 to 9.5 dB | 8.661 / 9.361 dB | fast, 500 kHz / slow, 100 kHz |
+| Saturation margin, codes 0, 8, 15 | at least 0.1 V | 0.110 V | fast |
+| THD at code 0, slow, 6 samples | at most -60 dBc | -64.87 dBc | 500 kHz, sample 6 |
+| Model: OTA gain in place, stage 1 | at least 120 | 135.7 | fast |
+| Model: OTA gain in place, stages 2 and 3 | at least 50 | 60.7 | fast, stage 2 |
+| VGA loop gain at DC, settings 0 and 7 | at least 20 | 25.8 | fast, setting 0 |
+| Drawn stage 1, extracted, phase margin | at least 45 deg | 62.15 deg | slow, 100 kHz |
+
+signoff/gazalf.toml ended SIGNOFF OPEN: every row of the filter and the VGA
+is met, and only the six rows of the offset calibration, which is not built
+yet, are open, on the pending list. signoff/biquad_q1932.toml ended SIGNOFF
+OPEN on the kit's recommended chip-wide MIM area alone (MIM.gR, in
+signoff/pending). Neither is a sign-off. The planted faults were caught (the
+faults check passed in both). `.ci/run` timed its `make clean` and
+`make test` at 1554 s on 8 cores; the sign-off rows of signoff/gazalf.toml
+took 1253 s of that. doc/datasheet.rst gives the pins, the operation, every
+figure at typical and worst with the run that made it, the VGA, the model,
+the drawn stage and the curves.
 
 ## Use
 
@@ -70,11 +112,14 @@ on the model at tt, slow and fast, and records the table
 doc/results/sweep_codes.rst and the plot doc/plots/codes.png.
 `make sweep-psrr` runs the PSRR from 1 kHz to 10 MHz on the transistors at
 the typical corner and records doc/results/sweep_psrr.rst and
-doc/plots/psrr.png. `make crossings` runs trim, stab and op at the
-crossings of the corners (benches/crossings.toml). These three stay
-outside CI. The plots
-are drawn with KLayout, through its Python module in `$PYTHON_EXE` (by
-default /opt/eda/bin/python).
+doc/plots/psrr.png. `make sim-vga` runs the response at the eight gain
+settings at tt and records doc/results/vga_gain.rst and doc/plots/vga.png.
+`make range-change` switches the range pin both ways with a tone running at
+tt and records the settling in doc/results/range_change.rst.
+`make crossings` runs trim, stab and op at the crossings of the corners
+(benches/crossings.toml). These five stay outside CI. The plots are drawn
+with KLayout, through its Python module in `$PYTHON_EXE` (by default
+/opt/eda/bin/python).
 
 ## Tools
 
@@ -90,9 +135,9 @@ uses and runs `make test`.
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells: ota, bias, tune_dac, tune_servo, range_driver |
+| xschem/ | leaf cells: ota, bias, tune_dac, tune_servo, range_driver, vga |
 | spice/ | the three biquads and the top cell gazalf |
-| model/ | the Verilog-A OTA, tune PMOS and tune gate, the model's top cell, and the script that writes its stages |
+| model/ | the Verilog-A OTA, tune PMOS and tune gate, the model's top cell with the VGA, and the script that writes its stages |
 | layout/ | the Magic script that draws biquad_q1932, its KLayout helpers, the finger merge of its extraction and the rule script |
 | benches/ | ngspice testbenches, the Tcl command benches and the sweep configurations |
 | tcl/gazalf/ | measurement helpers (raw files, crossings, THD, noise, phase margin, trim search, the model's block-run readings) |
@@ -101,10 +146,13 @@ uses and runs `make test`.
 | doc/ | datasheet, design review, one note for each design failure, plots, recorded sweeps |
 
 The leaf schematics and the biquad netlists were first typed out by short
-scripts, which were not kept. Since then they have been edited directly, in
+scripts, which were not kept (xschem/vga.sch too). Since then they have been edited directly, in
 xschem and as text, so none of them is regenerated. benches/stab.sp is
 generated by benches/gen_stab.tcl and says so. build/extracted/biquad_q1932_merged.spice
 is generated by layout/merge_fingers.tcl, and build/model/stages.spice by
-model/stages.tcl, and each says so. doc/results/sweep_codes.rst and
-doc/results/sweep_psrr.rst are written by benches/plot_codes.tcl and
-benches/plot_psrr.tcl, and name the command and commit that made them.
+model/stages.tcl, and each says so. doc/results/sweep_codes.rst,
+doc/results/sweep_psrr.rst, doc/results/vga_gain.rst and
+doc/results/range_change.rst are written by benches/plot_codes.tcl,
+benches/plot_psrr.tcl, benches/plot_vga.tcl and
+benches/record_range_change.tcl, and name the command and commit that made
+them.
