@@ -2,17 +2,21 @@ Gazalf datasheet
 ================
 
 Gazalf is a fully differential sixth-order Butterworth lowpass filter with
-9 dB of gain, for the readout channels of a sensor chip on IHP SG13G2. It
-sits between the front end and a SAR ADC and limits the signal band before
-sampling. The range pin selects a cutoff of 100 kHz or 500 kHz, and a 4-bit
-code trims the cutoff once at 27 C for the part's process and supply.
+9 dB of gain, followed by a gain stage of 0 to 21 dB in 3 dB steps, for the
+readout channels of a sensor chip on IHP SG13G2. It sits between the front
+end and a SAR ADC, limits the signal band before sampling and drives the
+ADC's sampling capacitor. The range pin selects a cutoff of 100 kHz or
+500 kHz, a 4-bit code trims the cutoff once at 27 C for the part's process
+and supply, and three gain pins set the whole to 9 to 30 dB.
 
 The filter is three multiple-feedback biquads in cascade, with Qs of 1.932,
 0.707 and 0.518 and 3 dB of gain each. The highest-Q stage comes first.
 Every stage uses rppd resistors, cap_cmim capacitor arrays and a folded
 cascode OTA with resistive common-mode feedback. For the 100 kHz range,
 transmission gates add four times each capacitor. Every resistor is
-kept, so the gain is the same in both ranges.
+kept, so the gain is the same in both ranges. The VGA after stage 3 is a
+fully differential inverting amplifier with 40 kOhm in and one of eight
+feedback resistors, described under Gain steps.
 
 Pins
 ----
@@ -30,7 +34,8 @@ Pins
        The source resistance is part of the first stage's R1.
    * - outp, outn
      - output
-     - Differential output at 1.65 V common mode, for up to 2 pF per side
+     - Differential output of the VGA at 1.65 V common mode, for up to 2 pF
+       per side (the SAR ADC's sampling capacitor)
    * - vref
      - input
      - 1.2 V reference. It sets the bias currents, the output common mode
@@ -41,6 +46,10 @@ Pins
    * - code3 to code0
      - digital
      - Tune code, code 0 gives the lowest cutoff and code 15 the highest
+   * - gain2 to gain0
+     - digital
+     - Gain setting k = 0 to 7 (gain2 the most significant bit): the whole
+       gives 9 + 3k dB, and setting 0 adds nothing to the filter's 9 dB
    * - vdd, vss
      - supply
      - 3.3 V (3.0 V to 3.6 V) and ground
@@ -50,17 +59,29 @@ The digital pins take 3.3 V CMOS levels. Nothing in the filter is clocked.
 Tuning
 ------
 
-The code moves the cutoff from 0.790 to 1.256 of its code 8 value in the
-500 kHz range (0.790 to 1.247 in the 100 kHz range), in steps of about 2.8%
-from code 0 to code 8 and 3.4% from code 8 to code 15. Code 8 sits about
-2% above nominal at tt, so that a slow part keeps a code above the one it
-trims to. The code is chosen once at 27 C, in the 500 kHz range, as the one
-whose cutoff is nearest the nominal, and the same code then serves both
-ranges. At tt it is code 7, at the slow corner code 13 and at the fast
-corner code 0. With mismatch, the slowest of six samples at the slow corner
-(-17.9% untrimmed) takes code 14, with code 15 still above it, and the
-fastest at the fast corner (+27.2%) code 0. Every sample trims to within
-4.5% of nominal from -40 to 85 C.
+The code moves the cutoff from 0.790 to 1.253 of its code 8 value in the
+500 kHz range (0.791 to 1.242 in the 100 kHz range), in steps of 2.6% to
+3.4%. Code 8 sits about 1% above nominal at tt, so that a slow part keeps a
+code above the one it trims to. The code is chosen once at 27 C, in the
+500 kHz range, as the one whose cutoff is nearest the nominal, and the same
+code then serves both ranges. At tt it is code 8, at the slow corner code 13
+and at the fast corner code 0. With mismatch, the slowest of six samples at
+the slow corner (-18.6% untrimmed) takes code 14, with code 15 still above
+it, and the fastest at the fast corner (+27.9%) code 0, with no code left
+below it. Every sample trims to within 5.3% of nominal from -40 to 85 C (CI
+run of c9541f4).
+
+How far a part may be from nominal and still trim follows from the span.
+At 27 C, a part whose code 8 cutoff lies from -20.2% to +26.5% of nominal
+(nominal over 1.253 and over 0.790) has a code within half a step of
+nominal. Beyond either end, the end code leaves the difference: by the span at tt, a
+part +27.9% fast reaches +1.0% at code 0, and the fastest sample above,
+whose own span differs with its mismatch, reads 510.9 kHz (+2.2%) at 27 C. Over temperature the trimmed cutoff moves about
++2.5% at -40 C and -2.3% at 85 C (up to +3.0% for that sample), so the
+trimmed-cutoff row's 8% holds from about -24% to +32% untrimmed in either
+range. These two figures are estimates from the code span and the
+temperature drift of the same run, not from parts simulated that far out;
+the corners and samples reach -18.6% and +27.9%.
 
 Each R3 is an rppd resistor in parallel with an sg13_hv PMOS in triode, and
 at code 8 the PMOS carries 58% of the conductance. The rppd part is that
@@ -81,8 +102,13 @@ servo sets the tune gates for the code on the pins. The start-up row runs
 supply ramps of 10 us and 1 ms. The source must present 1 kOhm per side at a
 1.65 V common mode, since that resistance is part of stage 1's R1. A
 different source resistance moves the gain and the Q of stage 1, and a
-buffered source needs 1 kOhm in series on each side. The outputs drive a
-SAR ADC's sampling capacitor of up to 2 pF per side.
+buffered source needs 1 kOhm in series on each side. The VGA's outputs drive
+a SAR ADC's sampling capacitor of up to 2 pF per side.
+
+The gain pins may change at any time. A change moves the switch tree at the
+VGA's summing node to another feedback resistor and leaves the filter as it
+is; the cutoff stays within 0.04% of its value at setting 0 at every
+setting. The settling after a gain change was not simulated.
 
 The trim is done once, at 27 C, in the 500 kHz range:
 
@@ -100,22 +126,51 @@ temperature, since the servo makes the tune track the rppd resistors.
 The range pin may change at any time, and the code stays as it is. A range
 change only switches the C1 and C2 banks in or out through their
 transmission gates. A bank that is switched out is shorted across its plates
-by its keeper, so it holds no charge when it is switched back in. The output
-shows a transient while the banks switch, which was not simulated.
+by its keeper, so it holds no charge when it is switched back in. With a
+10 kHz tone of 0.81 Vpp at the output, at tt, code 8 and gain setting 0,
+the output settles as below (``make range-change``, record
+doc/results/range_change.rst). The error is the differential output against
+a run held at the new range, and the common-mode excursion is taken against
+its mean before the switch.
+
+.. list-table:: Settling after a range change, tt
+   :header-rows: 1
+
+   * - Switch
+     - Largest error
+     - Settling to 1% of 1.6 V
+     - Settling to 0.1%
+     - Common-mode excursion
+   * - 500 kHz to 100 kHz
+     - 144.9 mV
+     - 5.9 us
+     - 16.1 us
+     - 0.28 mV
+   * - 100 kHz to 500 kHz
+     - 119.9 mV
+     - 1.2 us
+     - 3.2 us
+     - 0.29 mV
+
+The slower settling into the 100 kHz range is the filter's own step
+response at the lower cutoff. A converter should discard about 16 us of
+samples after switching down and 3 us after switching up.
 
 Characteristics
 ---------------
 
-All figures in this table come from the CI run of commit 289e659 on
+All figures in this table come from the CI run of commit c9541f4 on
 2026-12-24 (``.ci/run`` on a clean clone, ``signoff run`` over the tt, slow
 and fast corners). The transistor rows simulate stage 1 from its extraction,
-and stages 2 and 3 and the references from their schematics, with junction
-areas and estimated wire loads. The rows marked Model come from the
+and stages 2 and 3, the VGA and the references from their schematics, with
+junction areas and estimated wire loads. The rows marked Model come from the
 Verilog-A model, with its parameters from block runs at the same corner.
-Typical is the tt corner at 3.3 V and 27 C, worst of its two ranges unless a
-range is named. The last column gives the worst over the corners, ranges,
-codes, temperatures and mismatch samples that the bench runs, and where it
-fell.
+Every row runs at gain setting 0 unless it names another. Typical is the tt
+corner at 3.3 V and 27 C, worst of its two ranges unless a range is named.
+The last column gives the worst over the corners, ranges, codes,
+temperatures and mismatch samples that the bench runs, and where it fell.
+The six rows of the offset calibration are not built yet and stand in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -127,108 +182,310 @@ fell.
      - Over corners (where)
    * - Passband gain, 10 Hz to half the cutoff, code 8
      - 8.5 to 9.5 dB
-     - 9.09 to 9.18 dB
-     - 8.87 (fast, 500 kHz) to 9.43 dB (slow, 500 kHz)
+     - 9.06 to 9.12 dB
+     - 8.78 (fast, 100 kHz) to 9.45 dB (slow, 500 kHz)
    * - Passband gain at the trimmed code, -40 to 85 C
      - 8.5 to 9.5 dB
-     - 9.01 to 9.30 dB
-     - 8.79 (fast, 500 kHz) to 9.30 dB (tt, 500 kHz)
+     - 8.93 to 9.27 dB
+     - 8.66 (fast, 500 kHz) to 9.36 dB (slow, 100 kHz)
    * - Cutoff at code 8, 27 C
      - none
-     - 101.5 kHz, 508.9 kHz
-     - -16.5% (slow, 100 kHz) to +26.0% (fast, 500 kHz) of nominal
+     - 101.1 kHz, 506.6 kHz
+     - -16.9% (slow, 100 kHz) to +25.4% (fast, 500 kHz) of nominal
    * - Cutoff at code 0 and code 15, 27 C
      -
-     - 80.2 and 126.6 kHz, 401.8 and 639.3 kHz
+     - 80.0 and 125.5 kHz, 400.4 and 634.5 kHz
      -
    * - Cutoff step between adjacent codes
      - at least 0.1%
-     - 2.77% to 3.45%
-     - 2.74% (slow, 100 kHz) smallest, 3.46% (slow, 500 kHz) largest
+     - 2.69% to 3.44%
+     - 2.59% (slow, 100 kHz) smallest, 3.44% (tt, 500 kHz) largest
    * - Trimmed cutoff error, -40 to 85 C, six mismatch samples
      - at most 8%
-     - 3.58%
-     - 4.48% (slow, 100 kHz, sample 6)
+     - 3.72% (100 kHz, sample 6)
+     - 5.26% (fast, 500 kHz, sample 2); 4.75% without mismatch (slow, 100 kHz)
    * - Trim code chosen at 27 C
      -
-     - 7
-     - 13 (slow), 0 (fast)
+     - 8
+     - 13 (slow), 0 (fast); 7 to 14 with mismatch
    * - Cutoff at the trimmed code, -40 / 27 / 85 C, 100 kHz range
      -
-     - 100.9 / 98.6 / 96.5 kHz
-     - 102.1 / 99.6 / 97.5 kHz (fast)
+     - 103.4 / 101.1 / 98.9 kHz
+     - lowest: 100.0 / 97.6 / 95.3 kHz (slow, -4.7% at 85 C); highest: 105.2 / 102.2 / 99.6 kHz (fast, sample 2, +5.2% at -40 C)
    * - Cutoff at the trimmed code, -40 / 27 / 85 C, 500 kHz range
      -
-     - 505.5 / 494.4 / 484.0 kHz
-     - 510.8 / 498.6 / 487.9 kHz (fast)
+     - 518.1 / 506.6 / 495.8 kHz
+     - lowest: 503.9 / 492.5 / 481.5 kHz (slow, -3.7% at 85 C); highest: 526.3 / 510.9 / 498.1 kHz (fast, sample 2, +5.3% at -40 C)
    * - Stopband attenuation at four times the nominal cutoff, code 8
      - at least 60 dB
-     - 71.5 dB
-     - 61.4 dB (fast, 500 kHz)
+     - 71.8 dB
+     - 61.6 dB (fast, 100 kHz)
    * - Differential PSRR at 100 kHz, 12 mismatch samples
      - at least 45 dB (55 dB stretch)
-     - 67.5 dB
-     - 67.2 dB (slow, 100 kHz, sample 3)
+     - 55.9 to 83.3 dB
+     - 55.5 dB (fast, 100 kHz, sample 1)
    * - THD at 1.6 Vpp differential output, tone at a fifth of the cutoff, codes 0, 8 and 15
      - at most -60 dBc (-70 dBc stretch)
-     - -86.6 dBc (code 8, 100 kHz)
-     - -74.2 dBc (slow, code 8, 100 kHz)
+     - -80.7 dBc (code 8, 100 kHz)
+     - -74.6 dBc (fast, code 15, 500 kHz)
    * - THD at code 0, slow corner, six mismatch samples
      - at most -60 dBc
      -
-     - -67.3 dBc (500 kHz, sample 4)
+     - -64.9 dBc (500 kHz, sample 6)
    * - Input-referred noise, 10 Hz to the cutoff, 85 C
      - at most 60 uVrms
-     - 27.0 uV (100 kHz), 49.5 uV (500 kHz)
-     - 49.9 uV (fast, 500 kHz)
+     - 28.3 uV (100 kHz), 51.1 uV (500 kHz)
+     - 52.4 uV (fast, 500 kHz)
    * - Supply current
      - at most 5 mA (tt)
-     - 4.51 mA
+     - 4.66 mA
      -
    * - Output common mode
      - 1.6 to 1.7 V
-     - 1.654 V
-     - 1.652 to 1.657 V
+     - 1.649 V
+     - 1.648 (fast) to 1.650 V (slow)
    * - Output common mode after a 10 us or 1 ms supply ramp
      - 1.6 to 1.7 V
      - 1.650 V
-     - 1.649 V (slow)
+     - 1.6485 V (slow)
    * - Saturation margin of every device meant to be saturated, codes 0, 8, 15
      - at least 0.1 V
      - 0.136 V
      - 0.110 V (fast, servo M2)
-   * - Phase margin, differential loops of the biquads
+   * - Phase margin, differential loops of the biquads and the VGA at settings 0 and 7
      - at least 45 deg
-     - 63.8 deg
-     - 62.2 deg (slow, 100 kHz)
+     - 61.9 deg (stage 3, 100 kHz)
+     - 61.9 deg (slow, stage 3, 100 kHz)
    * - Phase margin, common-mode loops
      - at least 45 deg
-     - 80.4 deg
-     - 79.3 deg (fast, 500 kHz)
+     - 82.2 deg
+     - 81.3 deg (fast, stage 3, 500 kHz)
    * - Phase margin, V-to-I, tune servo and level loops at codes 0, 8 and 15
      - at least 45 deg
-     - 67.9 deg
+     - 67.9 deg (servo, code 0)
      - 67.9 deg (tt)
+   * - VGA: gain against 9 + 3k dB, DC to half the cutoff, every setting
+     - at most 0.5 dB
+     - 0.08 (100 kHz), 0.12 dB (500 kHz)
+     - 0.45 dB (slow, 500 kHz, setting 0)
+   * - VGA: step against 3 dB at a tenth of the cutoff, six mismatch samples
+     - at most 0.2 dB
+     - 0.0006 dB without mismatch, 0.055 dB (500 kHz, sample 4)
+     - 0.061 dB (fast, 500 kHz, sample 4)
+   * - VGA: cutoff at any setting against setting 0
+     - at most 2%
+     - 0.015%
+     - 0.031% (fast, 500 kHz)
+   * - THD at 1.6 Vpp differential output, gain setting 7, code 8
+     - at most -60 dBc
+     - -92.6 (100 kHz), -85.3 dBc (500 kHz)
+     - -79.4 dBc (slow, 500 kHz)
+   * - VGA: loop gain at DC in place, settings 0 and 7
+     - at least 20
+     - 29.6 (setting 0), 35.8 (setting 7)
+     - 25.8 (fast, setting 0)
    * - Model: cutoff against the transistors, code 8
      - at most 3%
-     - 0.35% (500 kHz), 0.07% (100 kHz)
-     - 0.39% (fast, 500 kHz)
+     - 0.34% (500 kHz), 0.07% (100 kHz)
+     - 0.38% (fast, 500 kHz)
    * - Model: OTA gain in place, stage 1
      - at least 120
-     - 155.6
-     - 135.6 (fast)
-   * - Model: OTA gain in place, stages 2 and 3
+     - 155.7
+     - 135.7 (fast)
+   * - Model: OTA gain in place, stages 2 and 3, with the VGA loading stage 3
      - at least 50
-     - 81.0 (stage 2)
-     - 69.8 (fast, stage 2)
+     - 70.5 (stage 2), 77.4 (stage 3)
+     - 60.7 (fast, stage 2)
+
+The VGA costs the PSRR most of its margin. With mismatch, the VGA's two
+halves turn supply ripple into a differential signal at its own gain, flat
+from DC to the cutoff: sample 1 at tt reads 61.6 dB from 1 kHz to 100 kHz in
+the 500 kHz range, where it read 83.0 dB before the VGA (doc/results/sweep_psrr.rst
+and its predecessor of commit ee4039d). The worst of the row's 72 samples,
+55.5 dB, still meets the 55 dB stretch.
+
+Supply current by block
+~~~~~~~~~~~~~~~~~~~~~~~
+
+From the drain currents of the devices on vdd at code 8, gain setting 0 (op
+bench, CI run of c9541f4). The DAC and the range driver draw only leakage.
+What the devices on vdd leave unaccounted against the supply's own current
+is under 0.1 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - slow
+     - fast
+   * - Stage 1 (biquad_q1932)
+     - 2.870 mA
+     - 2.619 mA
+     - 3.170 mA
+   * - Stage 2 (biquad_q0707)
+     - 0.726 mA
+     - 0.661 mA
+     - 0.805 mA
+   * - Stage 3 (biquad_q0518)
+     - 0.607 mA
+     - 0.552 mA
+     - 0.673 mA
+   * - VGA
+     - 0.267 mA
+     - 0.242 mA
+     - 0.296 mA
+   * - Bias cell
+     - 0.151 mA
+     - 0.138 mA
+     - 0.166 mA
+   * - Tune servo
+     - 0.043 mA
+     - 0.039 mA
+     - 0.047 mA
+   * - Total
+     - 4.664 mA
+     - 4.252 mA
+     - 5.156 mA
+
+The supply row bounds the current at tt only, where 0.34 mA of margin is
+left; the fast corner draws 5.16 mA.
+
+Gain steps
+----------
+
+The VGA (xschem/vga.sch) follows stage 3 and drives the outputs. It is a
+fully differential inverting amplifier: a fixed Rin of 40 kOhm per side
+from stage 3's outputs to the summing nodes, and eight feedback resistors
+Rf(k) from each output, of 40.8 kOhm for setting 0 up to 458.4 kOhm for
+setting 7, all rppd. A switch tree at the summing node, decoded from gain2
+to gain0, connects one Rf(k) per side. The switches sit at the summing node,
+which the loop holds still, so their sources do not follow the signal and
+their on-resistance stays put. Each switch is sized in step with 1/Rf, so its share of
+the feedback resistance is the same at every setting. A capacitor across
+each Rf(k) (Cf Rf = Rin Csum) keeps the feedback factor flat with frequency,
+so the VGA's bandwidth does not move the filter's cutoff: the cutoff at any
+setting is within 0.031% of setting 0 at every corner.
+
+The VGA's OTA is a folded cascode with resistive common-mode feedback, from
+one bias current ib5 of 8 uA (a 160 uA tail, gm 1.58 mS at tt). It is sized
+by its gain in place, not its bandwidth (design review M1): its load is
+Rf(k) beside 1 MOhm sense resistors per side, and its loop gain at DC is
+29.6 at setting 0 and 35.8 at setting 7 at tt, and 25.8 or more at every
+corner, against the 20 that the design asks for. Each Rf(k) is pre-scaled
+from a block run at tt for the gain that the finite loop gain still takes
+(failure note on the VGA's gain before the pre-scaling). The output branch
+carries about 3.5 ib (28 uA) per side into the 2 pF per side that every
+bench loads the outputs with, and the VGA draws 0.267 mA at tt. The
+settling of the outputs when the ADC's sampling switch closes onto its
+capacitor was not simulated: the benches hold the 2 pF across the outputs
+at all times.
+
+Stage 3 sees Rin in parallel with its own load, and its R2 was re-scaled
+with Rin in place (design review M2). Its OTA's gain in place is 77.4 at tt
+and 66.5 at fast, with the VGA loading it (model bench).
+
+.. list-table:: Gain at each setting, tt, code 8 (``make sim-vga`` on commit ba5f224, the circuits of c9541f4; record doc/results/vga_gain.rst)
+   :header-rows: 1
+
+   * - Setting
+     - gain2 gain1 gain0
+     - Nominal
+     - 100 kHz range: gain, cutoff
+     - 500 kHz range: gain, cutoff
+   * - 0
+     - 0 0 0
+     - 9 dB
+     - 9.06 dB, 101.0 kHz
+     - 9.06 dB, 506.2 kHz
+   * - 1
+     - 0 0 1
+     - 12 dB
+     - 12.06 dB, 101.0 kHz
+     - 12.06 dB, 506.2 kHz
+   * - 2
+     - 0 1 0
+     - 15 dB
+     - 15.06 dB, 101.0 kHz
+     - 15.06 dB, 506.3 kHz
+   * - 3
+     - 0 1 1
+     - 18 dB
+     - 18.06 dB, 101.0 kHz
+     - 18.06 dB, 506.3 kHz
+   * - 4
+     - 1 0 0
+     - 21 dB
+     - 21.06 dB, 101.0 kHz
+     - 21.06 dB, 506.2 kHz
+   * - 5
+     - 1 0 1
+     - 24 dB
+     - 24.06 dB, 101.0 kHz
+     - 24.06 dB, 506.2 kHz
+   * - 6
+     - 1 1 0
+     - 27 dB
+     - 27.06 dB, 101.0 kHz
+     - 27.06 dB, 506.2 kHz
+   * - 7
+     - 1 1 1
+     - 30 dB
+     - 30.06 dB, 101.0 kHz
+     - 30.06 dB, 506.2 kHz
+
+Over the corners (CI run of c9541f4), the gain at every setting follows
+the filter's own gain at that corner: the largest error against 9 + 3k dB
+from 10 Hz to half the cutoff is 0.45 dB (slow, 500 kHz, setting 0, where
+the filter alone gives 9.36 dB), and the steps stay within 0.013 dB of 3 dB
+without mismatch. With six mismatch samples at each corner, the largest
+step error is 0.061 dB (fast, 500 kHz, sample 4), against 0.2 dB.
+
+.. list-table:: VGA figures at setting 7 and over the settings (CI run of c9541f4)
+   :header-rows: 1
+
+   * - Figure
+     - tt, 100 kHz
+     - tt, 500 kHz
+     - Worst over corners
+   * - THD at 1.6 Vpp differential output, setting 7, code 8
+     - -92.6 dBc
+     - -85.3 dBc
+     - -79.4 dBc (slow, 500 kHz)
+   * - Input-referred noise, 10 Hz to the cutoff, 85 C, setting 7
+     - 27.1 uV
+     - 49.6 uV
+     - 51.1 uV (fast, 500 kHz)
+   * - Output noise, 10 Hz to 10 MHz, 85 C, setting 0
+     - 0.193 mV
+     - 0.238 mV
+     - 0.239 mV (slow, 500 kHz)
+   * - Output noise, 10 Hz to 10 MHz, 85 C, setting 7
+     - 1.397 mV
+     - 2.086 mV
+     - 2.086 mV (tt, 500 kHz)
+   * - Differential loop's phase margin, settings 0 and 7
+     - 72.4 deg
+     - 72.3 deg
+     - 69.6 deg (fast, setting 0)
+   * - Common-mode loop's phase margin, settings 0 and 7
+     - 83.3 deg
+     - 83.3 deg
+     - 83.2 deg (fast, setting 7)
+
+The input-referred noise is a little lower at setting 7 than at setting 0
+(49.6 against 51.1 uV at tt, 500 kHz), since the VGA's own noise, referred
+to the input, falls as its gain rises. The output noise is integrated from
+10 Hz to 10 MHz; what lies above 10 MHz was not integrated.
 
 Behavioural model
 -----------------
 
-The model is the design's three stages with each OTA and each tune PMOS
-replaced by a Verilog-A device. The resistors, capacitor arrays, bank gates
-and wire loads stay the kit's devices as drawn in spice/, so the model
-follows the corner's passives and switches. The bias cell, DAC, servo and
+The model is the design's three stages and the VGA with each OTA and each
+tune PMOS replaced by a Verilog-A device. The resistors, capacitor arrays,
+bank gates, the VGA's feedback resistors and switch tree, and the wire loads
+stay the kit's devices as designed, so the model follows the corner's
+passives and switches and takes the gain pins as the transistors do. The bias cell, DAC, servo and
 range driver are left out. The code enters as the gate voltage that they set
 at that code, and the range as the bank-select levels. ``make model``
 compiles model/*.va with OpenVAF into build/model and writes the model's
@@ -264,7 +521,7 @@ transistor filter use the same corner, so the model takes no figure from
 another run. Each OTA is run alone from its schematic, for stage 1 too,
 while the transistor filter takes stage 1 from its extraction.
 
-.. list-table:: Cutoff at code 8, model against transistors (model bench, CI run of 289e659)
+.. list-table:: Cutoff at code 8, model against transistors (model bench, CI run of c9541f4)
    :header-rows: 1
 
    * - Corner
@@ -274,34 +531,39 @@ while the transistor filter takes stage 1 from its extraction.
      - Error
    * - tt
      - 500 kHz
-     - 508.5 kHz
-     - 510.2 kHz
-     - +0.35%
+     - 506.2 kHz
+     - 507.9 kHz
+     - +0.34%
    * - tt
      - 100 kHz
-     - 101.43 kHz
-     - 101.50 kHz
+     - 101.04 kHz
+     - 101.10 kHz
      - +0.07%
    * - slow
      - 500 kHz
-     - 428.5 kHz
-     - 430.1 kHz
-     - +0.37%
+     - 426.6 kHz
+     - 428.1 kHz
+     - +0.35%
    * - slow
      - 100 kHz
-     - 85.21 kHz
-     - 85.29 kHz
-     - +0.10%
+     - 84.88 kHz
+     - 84.96 kHz
+     - +0.09%
    * - fast
      - 500 kHz
-     - 615.8 kHz
-     - 618.2 kHz
-     - +0.39%
+     - 612.9 kHz
+     - 615.2 kHz
+     - +0.38%
    * - fast
      - 100 kHz
-     - 122.98 kHz
-     - 123.05 kHz
-     - +0.06%
+     - 122.45 kHz
+     - 122.52 kHz
+     - +0.05%
+
+The model bench also compares the gain at every setting, at a tenth of the
+nominal cutoff: the model is within 0.005 dB of the transistors at every
+setting, corner and range (0.0005 dB at tt in the 100 kHz range, 0.003 dB
+in the 500 kHz range, 0.0043 dB at most, slow, 500 kHz).
 
 The OTAs in place give the same check from the other side. The bench reads
 each OTA's gain in the running filter, its output over its input at 10 Hz,
@@ -309,42 +571,57 @@ on the transistors and on the model. The gain in place is what holds Q and
 the cutoff against the OTA's finite gain, and the design needs at least 120
 in stage 1 and 50 in the others.
 
-.. list-table:: OTA figures at tt (model bench, CI run of 289e659)
+.. list-table:: OTA figures at tt (model bench, CI run of c9541f4)
    :header-rows: 1
 
-   * - Stage
+   * - OTA
      - gm
      - rout, each side
      - Gain with outputs open (gm rout)
      - fnd
      - Gain in place, transistors / model
      - Unity-gain frequency in place, 500 kHz range, transistors / model
-   * - 1
+   * - Stage 1
      - 22.1 mS
      - 343 kOhm
      - 7590
      - 167 MHz
-     - 155.6 / 155.6
+     - 155.7 / 155.7
      - 98.4 / 97.7 MHz
-   * - 2
-     - 7.52 mS
-     - 374 kOhm
-     - 2810
-     - 95.7 MHz
-     - 81.0 / 81.0
-     - 71.9 / 63.1 MHz
-   * - 3
+   * - Stage 2
+     - 6.52 mS
+     - 376 kOhm
+     - 2450
+     - 87.7 MHz
+     - 70.5 / 70.5
+     - 61.0 / 54.5 MHz
+   * - Stage 3
      - 5.50 mS
      - 378 kOhm
      - 2080
      - 78.7 MHz
-     - 118.0 / 118.0
-     - 61.6 / 53.0 MHz
+     - 77.4 / 77.5
+     - 77.8 / 62.1 MHz
+   * - VGA
+     - 1.58 mS
+     - 759 kOhm
+     - 1200
+     - 293 MHz
+     - 60.1 / 60.1
+     - 74.9 / 72.9 MHz
+
+Stage 2's OTA runs at less current than before the VGA (gm 6.52 mS against
+7.52 mS), which gave back current for the VGA within the 5 mA; its gain in
+place, 70.5 at tt and 60.7 at fast, keeps the 50 that the design asks for.
+Stage 3's gain in place is read with the VGA's Rin loading it. The VGA's
+figure here is its OTA's gain in place at setting 0 (output over the
+summing node's voltage at 10 Hz); its loop gain, the row of the VGA, is that
+gain times the feedback factor.
 
 The unity-gain frequency in place lies about a hundred times above the
 cutoff, where the transistor OTA's higher poles and feedthrough count. The
-model holds only the fold pole, so it reads 12 to 14% low there in stages 2
-and 3. Near the cutoff the model and the transistors agree, as the first
+model holds only the fold pole, so it reads 11% low there in stage 2 and
+20% low in stage 3. Near the cutoff the model and the transistors agree, as the first
 table shows. The tune PMOS fit misses the block run by at most 0.29% at tt
 and 0.52% over the corners (fast, stage 1), over the codes' gate voltages.
 
@@ -355,7 +632,7 @@ holds cards.spice, the corner's parameters. A deck then includes the kit's
 models at that corner, spice/biquad_q*.spice (for their capacitor rows),
 cards.spice, build/model/stages.spice and model/gazalf_model.spice, loads
 build/model/*.osdi into ngspice, and calls the filter as
-``Xf inp inn outp outn vdd vss gazalf_model range=1 code=8``. The model
+``Xf inp inn outp outn vdd vss gazalf_model range=1 code=8 gain=0``. The model
 holds at the corner and temperature of its block runs only. It has no
 temperature behaviour of its own, no distortion of the tune PMOS (its
 conductance does not depend on vds), no slewing or output limit of the
@@ -368,9 +645,10 @@ block run, and the row ota_gain_in_place_23 fails, which the faults check of
 ``signoff run`` requires.
 
 ``make sweep-codes`` runs all 16 codes in both ranges on the model at tt,
-slow and fast. The cutoff rises with every code at every corner, in steps of
-2.73% to 3.48%, and at tt codes 0 and 15 reach 0.789 and 1.252 of the
-code 8 cutoff in the 500 kHz range. The recorded table is
+slow and fast (on commit ba5f224, the circuits of c9541f4). The cutoff
+rises with every code at every corner, in steps of 2.76% to 3.48%, and at
+tt codes 0 and 15 reach 0.790 and 1.248 of the code 8 cutoff in the
+500 kHz range. The recorded table is
 doc/results/sweep_codes.rst, and the curve is under Curves.
 
 Crossings

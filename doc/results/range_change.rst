@@ -3,7 +3,7 @@
 Settling after a range change on transistors
 ============================================
 
-Run: ``make range-change`` on commit 7fa17a4, 2026-12-24.
+Run: ``make range-change`` on commit ba5f224, 2026-12-24.
 
 The tt corner at code 8 and gain setting 0, with a 10 kHz tone of
 0.81 Vpp differential at the output. The range pin steps from the 500 kHz range
@@ -15,5 +15,5 @@ The common mode is taken against its mean over the 10 us before the switch.
 .. csv-table::
    :header: Switch, Largest error (mV), Settling to 1% (us), Settling to 0.1% (us), Common-mode excursion (mV)
 
-   500 kHz to 100 kHz, 144.9, 5.9, 16.1, 0.27
-   100 kHz to 500 kHz, 119.9, 1.2, 3.2, 0.28
+   500 kHz to 100 kHz, 144.9, 5.9, 16.1, 0.28
+   100 kHz to 500 kHz, 119.9, 1.2, 3.2, 0.29
