@@ -71,17 +71,18 @@ it, and the fastest at the fast corner (+27.9%) code 0, with no code left
 below it. Every sample trims to within 5.3% of nominal from -40 to 85 C (CI
 run of c9541f4).
 
-How far a part may be from nominal and still trim follows from the span.
-At 27 C, a part whose code 8 cutoff lies from -20.2% to +26.5% of nominal
+How far a part may be from nominal and still trim follows from the span. At
+27 C, a part whose code 8 cutoff lies from -20.2% to +26.5% of nominal
 (nominal over 1.253 and over 0.790) has a code within half a step of
-nominal. Beyond either end, the end code leaves the difference: by the span at tt, a
-part +27.9% fast reaches +1.0% at code 0, and the fastest sample above,
-whose own span differs with its mismatch, reads 510.9 kHz (+2.2%) at 27 C. Over temperature the trimmed cutoff moves about
-+2.5% at -40 C and -2.3% at 85 C (up to +3.0% for that sample), so the
-trimmed-cutoff row's 8% holds from about -24% to +32% untrimmed in either
-range. These two figures are estimates from the code span and the
-temperature drift of the same run, not from parts simulated that far out;
-the corners and samples reach -18.6% and +27.9%.
+nominal. Beyond either end, the end code leaves the difference: by the span
+at tt, a part +27.9% fast reaches +1.0% at code 0, and the fastest sample
+above, whose own span differs with its mismatch, reads 510.9 kHz (+2.2%) at
+27 C. Over temperature the trimmed cutoff moves about +2.5% at -40 C and
+-2.3% at 85 C (up to +3.0% for that sample), so the trimmed-cutoff row's 8%
+holds from about -24% to +32% untrimmed in either range. These two figures
+are estimates from the code span and the temperature drift of the same run,
+not from parts simulated that far out; the corners and samples reach -18.6%
+and +27.9%.
 
 Each R3 is an rppd resistor in parallel with an sg13_hv PMOS in triode, and
 at code 8 the PMOS carries 58% of the conductance. The rppd part is that
@@ -297,12 +298,13 @@ signoff/pending.
      - 70.5 (stage 2), 77.4 (stage 3)
      - 60.7 (fast, stage 2)
 
-The VGA costs the PSRR most of its margin. With mismatch, the VGA's two
-halves turn supply ripple into a differential signal at its own gain, flat
-from DC to the cutoff: sample 1 at tt reads 61.6 dB from 1 kHz to 100 kHz in
-the 500 kHz range, where it read 83.0 dB before the VGA (doc/results/sweep_psrr.rst
-and its predecessor of commit ee4039d). The worst of the row's 72 samples,
-55.5 dB, still meets the 55 dB stretch.
+The PSRR fell when the VGA came in. Mismatch sample 1 at tt now reads
+61.6 dB, flat from 1 kHz to 100 kHz in the 500 kHz range, where the record
+of commit ee4039d, before the VGA and the re-scaling of stages 2 and 3, read
+82.4 to 83.0 dB (doc/results/sweep_psrr.rst holds the new record). Which
+block's mismatch carries the supply into the differential output was not
+broken down. The worst of the row's 72 samples, 55.5 dB, still meets the
+55 dB stretch.
 
 Supply current by block
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -488,7 +490,7 @@ stay the kit's devices as designed, so the model follows the corner's
 passives and switches and takes the gain pins as the transistors do. The bias cell, DAC, servo and
 range driver are left out. The code enters as the gate voltage that they set
 at that code, and the range as the bank-select levels. ``make model``
-compiles model/*.va with OpenVAF into build/model and writes the model's
+compiles ``model/*.va`` with OpenVAF into build/model and writes the model's
 stages, build/model/stages.spice, from spice/ with model/stages.tcl.
 
 .. list-table::
@@ -629,9 +631,9 @@ To simulate the model at a corner, run ``make model`` and then
 ``signoff sim signoff/gazalf.toml model --corner tt``. The run folder of
 each range, for example build/signoff/gazalf.sim.model/spec/model/tt_range_1,
 holds cards.spice, the corner's parameters. A deck then includes the kit's
-models at that corner, spice/biquad_q*.spice (for their capacitor rows),
+models at that corner, ``spice/biquad_q*.spice`` (for their capacitor rows),
 cards.spice, build/model/stages.spice and model/gazalf_model.spice, loads
-build/model/*.osdi into ngspice, and calls the filter as
+``build/model/*.osdi`` into ngspice, and calls the filter as
 ``Xf inp inn outp outn vdd vss gazalf_model range=1 code=8 gain=0``. The model
 holds at the corner and temperature of its block runs only. It has no
 temperature behaviour of its own, no distortion of the tune PMOS (its
@@ -655,15 +657,17 @@ Crossings
 ---------
 
 Outside CI, trim, stab and op ran at the crossings of the corners, with
-stage 1 from its extraction, by ``make crossings`` on the circuits of commit
-1f64f32:
+stage 1 from its extraction and the VGA in place at gain setting 0 (stab
+also opens its loops at setting 7), by ``make crossings`` on commit 294507d,
+whose circuits are those of c9541f4:
 
 .. code-block:: text
 
    signoff sim benches/crossings.toml trim stab op --corner ff_3v0_hot,ss_3v0_cold_fast_passives,ff_3v6_hot_slow_passives,sf,fs --samples 0 --out build/crossings
 
 Gain and error are the worse of the two ranges, and the margins the worst
-over stages, codes and ranges.
+over stages, the VGA, codes and ranges. The trimmed error is without
+mismatch, since the crossings run no samples.
 
 .. list-table::
    :header-rows: 1
@@ -678,55 +682,59 @@ over stages, codes and ranges.
      - pm_bias
      - op_margin
    * - ff, 3.0 V, 85 C, fast passives
-     - 0
-     - 3.71%
-     - 8.73 to 9.03 dB
-     - 2.79 to 3.49%
-     - 62.4 deg
+     - 1
+     - 3.42%
+     - 8.69 to 9.06 dB
+     - 2.71 to 3.48%
+     - 61.5 deg
      - 68.3 deg
      - 0.110 V
    * - ss, 3.0 V, -40 C, fast passives
      - 1
-     - 3.53%
-     - 8.75 to 9.02 dB
-     - 2.74 to 3.50%
+     - 3.17%
+     - 8.70 to 9.10 dB
+     - 2.59 to 3.46%
      - 57.5 deg
      - 63.4 deg
      - 0.143 V
    * - ff, 3.6 V, 85 C, slow passives
      - 13
-     - 2.81%
-     - 8.91 to 9.30 dB
-     - 2.76 to 3.39%
-     - 67.7 deg
+     - 3.47%
+     - 8.75 to 9.31 dB
+     - 2.68 to 3.39%
+     - 66.1 deg
      - 71.4 deg
      - 0.115 V
    * - sf, 3.3 V, 27 C
-     - 7
-     - 3.43%
-     - 9.01 to 9.30 dB
-     - 2.76 to 3.44%
-     - 63.9 deg
+     - 8
+     - 3.71%
+     - 8.93 to 9.27 dB
+     - 2.67 to 3.43%
+     - 62.0 deg
      - 68.0 deg
      - 0.135 V
    * - fs, 3.3 V, 27 C
-     - 7
-     - 3.49%
-     - 9.01 to 9.30 dB
-     - 2.79 to 3.46%
-     - 63.7 deg
+     - 8
+     - 3.54%
+     - 8.93 to 9.27 dB
+     - 2.71 to 3.45%
+     - 61.8 deg
      - 67.9 deg
      - 0.134 V
 
-The common-mode margins are 79.1 deg or more at every crossing. Two
-crossings needed repairs before they met every row. At ff, 3.0 V, 85 C the
-OTA's MPX in stage 1 had no saturation margin, and at ss, 3.0 V, -40 C with
-fast passives the bias follower M3 had 0.084 V and the gain at the trimmed
-code fell to 8.61 dB. Both were mended (failure notes on saturation margins
-and on the droop at the end codes). Neither is a corner of
-signoff/gazalf.toml. The rows took 934 s at three corners in the CI run of
-289e659, so five corners would bring CI to about 29 minutes, too near the
-30 minutes it aims at. Both stand in signoff/pending with these figures.
+The common-mode margins are 81.0 deg or more at every crossing. The supply
+current at code 8 reaches 5.18 mA at ss, 3.0 V, -40 C with fast passives and
+5.11 mA at ff, 3.0 V, 85 C; the supply row bounds the current at tt only.
+Two crossings needed repairs before the VGA came in, when they were first
+run. At ff, 3.0 V, 85 C the OTA's MPX in stage 1 had no saturation margin,
+and at ss, 3.0 V, -40 C with fast passives the bias follower M3 had 0.084 V
+and the gain at the trimmed code fell to 8.61 dB. Both were mended (failure
+notes on saturation margins and on the droop at the end codes). Neither is
+a corner of signoff/gazalf.toml. The sign-off rows took 1253 s at three
+corners in the CI run of c9541f4, and ``make crossings`` took 443 s on 8
+cores for the five crossings, so adding them would bring CI to about 33
+minutes, over the 30 minutes it aims at. Both stand in signoff/pending with
+these figures.
 
 Drawn stage 1
 -------------
@@ -776,7 +784,8 @@ The same rows at tt, slow and fast with stage 1 from its schematic (its LVS
 netlist, which has no wire loads) against the extraction in the CI run of
 289e659. The schematic figures come from ``signoff sim benches/crossings.toml
 trim stab op --corner tt,slow,fast --schematic --samples 0`` on commit
-1f64f32, whose circuits are those of 289e659. Stage 1's C1 had been lowered
+1f64f32, whose circuits are those of 289e659, before the VGA; this
+comparison was not rerun with the VGA. Stage 1's C1 had been lowered
 by 1.5 pF, the floating equivalent of the 2.9 pF of wiring on each drawn x
 node, after an earlier extraction showed stage 1's pole 1% low and 0.1 dB
 more gain near 250 kHz at the slow corner. Each cell gives the schematic's
@@ -834,7 +843,7 @@ digits, and a stage 1 differential margin of 63.9 degrees against 67.7
 degrees (``signoff sim`` of ac and stab, with and without ``-D merged=``, on
 the circuits of commit b7ca3f4).
 
-.. list-table:: Phase margins of the drawn stage, from its extraction (CI run of 289e659)
+.. list-table:: Phase margins of the drawn stage, from its extraction (CI run of c9541f4)
    :header-rows: 1
 
    * - Corner
@@ -844,7 +853,7 @@ the circuits of commit b7ca3f4).
    * - tt
      - 100 kHz
      - 64.1 deg
-     - 87.4 deg
+     - 87.5 deg
    * - tt
      - 500 kHz
      - 80.0 deg
@@ -868,7 +877,7 @@ the circuits of commit b7ca3f4).
 
 The row pm_drawn asks for 45 deg; the worst is 62.2 deg (slow, 100 kHz).
 Here the stage's loops are opened in the whole filter (gazalf_open), with
-stages 2 and 3, the references and the fixture from the schematics.
+stages 2 and 3, the VGA, the references and the fixture from the schematics.
 
 .. figure:: plots/biquad_q1932_layout.png
 
@@ -881,21 +890,28 @@ Curves
 
 .. figure:: plots/response.png
 
-   Differential gain at the typical corner, code 8, in both ranges, on the
-   transistors with stage 1 extracted (``make sim-tt`` on commit ee4039d).
+   Differential gain at the typical corner, code 8, gain setting 0, in both
+   ranges, on the transistors with stage 1 extracted (``make sim-tt`` on
+   commit ba5f224, the circuits of c9541f4).
+
+.. figure:: plots/vga.png
+
+   Differential gain at the eight gain settings at the typical corner,
+   code 8, 500 kHz range, on the transistors with stage 1 extracted
+   (``make sim-vga`` on commit ba5f224, table in doc/results/vga_gain.rst).
 
 .. figure:: plots/psrr.png
 
    Differential PSRR at the typical corner, at the trimmed code, mismatch
    sample 1, on the transistors with stage 1 extracted (``make sweep-psrr``
-   on commit ee4039d, table in doc/results/sweep_psrr.rst). PSRR here is the
+   on commit ba5f224, table in doc/results/sweep_psrr.rst). PSRR here is the
    signal gain over the supply gain, so it turns negative above the cutoff,
    where the signal path falls faster than the supply path.
 
 .. figure:: plots/codes.png
 
    Cutoff against code over its nominal, on the model at tt, slow and fast
-   in both ranges (``make sweep-codes`` on commit ee4039d, table in
+   in both ranges (``make sweep-codes`` on commit ba5f224, table in
    doc/results/sweep_codes.rst).
 
 The layout of stage 1 is shown above, under Drawn stage 1.
@@ -905,6 +921,9 @@ Limits of the characterisation
 
 Stages 2 and 3 and the references are simulated from their schematics, with
 junction areas from each device's finger layout and estimated wire loads.
-Only stage 1 is drawn. The model holds at the corner of its block runs and
-leaves out distortion, noise and temperature, as described under Behavioural
-model. The settling after a range change was not simulated.
+Only stage 1 is drawn; the VGA is simulated from its schematic. The model
+holds at the corner of its block runs and leaves out distortion, noise and
+temperature, as described under Behavioural model. The settling after a
+range change was simulated once, at tt and gain setting 0; the settling
+after a gain change and the outputs' settling onto a switched sampling
+capacitor were not simulated.

@@ -7,7 +7,11 @@ R1 to R8 were found before design. R9 to R11 came from a second reading of the
 plan, and R12 from the first simulations of the whole filter, where it changed
 the plan's split of R3. L1 to L7 came from a review of the first landing,
 which ran its benches at the corners and crossings, with mismatch samples and
-operating-point decks.
+operating-point decks. M1 and M2 came from a review of the plan for the gain
+steps, before the VGA was designed; M3 to M5 of that review belong to the
+offset calibration, which is not built yet, and stand in signoff/pending.
+Figures named as of a run come from the CI run of commit c9541f4 unless
+another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +47,9 @@ operating-point decks.
      - Span set to 0.80 to 1.25 of the code 8 cutoff, 1.6% quantisation
        budget, taps set from a servo sweep.
      - trim (tune_monotonic, cutoff_trimmed), step_max_pct and the end-code
-       cutoffs in its log. The span now reaches 0.797 to 1.262 at tt (see L1),
-       and the model's code sweep (make sweep-codes) shows it at every corner.
+       cutoffs in its log. The span reaches 0.790 to 1.253 of the code 8
+       cutoff at tt in the 500 kHz range (see L1), and the model's code sweep
+       (make sweep-codes) shows it at every corner.
    * - R4
      - A fixed 0.568 Vpp input gives 1.6 Vpp only at exactly 9.0 dB. At 8.5 dB
        the output is 1.51 Vpp and THD reads 0.7 to 1.2 dB too good.
@@ -139,11 +144,13 @@ operating-point decks.
      - Medium
      - R3's rppd part carries 42% of G3 at code 8, the tune PMOS is L=4u at
        W/L 14 for matching, and the servo's output reaches 0.3 V so code 15
-       still fits (failure note on THD at code 0). Without mismatch the slow
-       corner now reads -71.0 dBc at code 0. The row thd_mismatch holds code 0
-       at the slow corner with six samples in both ranges. Its worst sample
-       reads -62.5 dBc, with third harmonic at -63 dBc, so the mismatch case
-       gained nothing over the -63.4 dBc found before.
+       still fits (failure note on THD at code 0). The row thd_mismatch
+       holds code 0 at the slow corner with six samples in both ranges. With
+       the VGA in place, the slow corner reads -77.2 dBc at code 0 without
+       mismatch and -64.87 dBc for the worst sample (500 kHz, sample 6).
+       The mismatch case has gained nothing over the -63.4 dBc found before
+       the fix, and it is 2.5 dB worse than the -67.35 dBc it read before
+       the VGA (CI run of b6235a5).
      - thd, thd_mismatch
    * - L3
      - The servo's vcm port was connected to nothing. Its replica sat at a
@@ -175,8 +182,10 @@ operating-point decks.
      - Medium
      - More Q in stages 2 and 3 and stage 1's gain centred between the
        passive corners (failure note on the droop at the end codes). With
-       stage 1 extracted, the gain at the trimmed code is at least 8.70 dB at
-       every corner and crossing (8.65 dB with stage 1's schematic).
+       stage 1 extracted and the VGA in place, the gain at the trimmed code
+       is at least 8.66 dB at every corner (fast, 500 kHz) and 8.69 dB at the
+       crossings (make crossings on the circuits of c9541f4). Before the VGA
+       it was 8.65 dB with stage 1's schematic (commit 1f64f32).
      - trim (gain_trimmed_min) at the corners, the crossings table in the
        datasheet
    * - L7
@@ -186,4 +195,32 @@ operating-point decks.
      - The pins hold their level from t = 0, and follow the supply in the
        benches that ramp it.
      - func, thd, supply, startup
-
+   * - M1
+     - The VGA's OTA sized for bandwidth: gm 0.8 mS into Rf + Rin and 200 k
+       sense resistors gives a loop gain of about 12 at setting 0 and 6 at
+       setting 7. The VGA loses 0.67 to 1.3 dB, the whole falls to about
+       8.15 dB, and the step from 6 to 7 is 0.21 dB short.
+     - High
+     - The OTA is sized by its gain in place: loop gain at DC of at least 20
+       at every setting and corner, 1 MOhm sense resistors per side, ib5 of
+       8 uA for gm 1.58 mS, and each Rf(k) pre-scaled from a block run at tt
+       (failure notes on the VGA's loop gain near its floor and on its gain
+       before the pre-scaling). The loop gain is 29.6 at setting 0 and tt,
+       and 25.8 at its worst (fast).
+     - vga at every corner (vga_gain 0.452 dB worst, vga_cutoff_shift), with
+       six mismatch samples per corner (vga_step 0.061 dB worst), and the
+       project's row vga_loop_gain at settings 0 and 7; stab opens the VGA's
+       differential loop at settings 0 and 7 and its common-mode loop (pm_dm,
+       pm_cm)
+   * - M2
+     - A Rin of 20 k in parallel with stage 3's load takes its OTA's gain in
+       place from 118 to about 57 at tt and 49 at fast, under the 50 of R1,
+       and the trimmed gain at fast to about 8.43 dB.
+     - High
+     - Rin is 40 k, and stage 3's R2 was re-scaled with Rin in place. Stage
+       3's OTA reads a gain in place of 77.4 at tt and 66.5 at fast with the
+       VGA loading it, and the gain at the trimmed code is at least 8.66 dB
+       (fast, 500 kHz).
+     - trim (gain_trimmed_min) at every corner, and the model bench's
+       ota_gain_in_place_23, whose stage 3 figure is read with the VGA in
+       place (60.7 worst, stage 2 at fast)

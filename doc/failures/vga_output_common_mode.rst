@@ -4,8 +4,7 @@ VGA output common mode at the top of its window
 Seen
   The full sign-off run before this fix (``make test`` on the tree of
   commit 9c0c59a) gave output_cm from 1.6784 to 1.6866 V, against a window
-  of 1.6 to 1.7 V; stage 3's own output common mode sat at 1.650 V. The
-  operating point of the VGA's common-mode amplifier at tt showed its pair
+  of 1.6 to 1.7 V. The operating point of the VGA's common-mode amplifier at tt showed its pair
   split 9.65 uA to 6.35 uA where it should be balanced.
 
 Cause
@@ -21,8 +20,9 @@ Fix
   MCO was made three times wider (6 um, 3 fingers: one ib at balance) and
   MKP and MKN 11/3 times MCO (22 um, 11 fingers), so that the sinks take the
   3.5 ib the fold leaves when the pair is balanced. The output common mode
-  of the whole at code 8 is then 1.6491 V at tt
-  (``signoff sim signoff/gazalf.toml func --corner tt --samples 0``), and the
-  operating point at the slow and fast corners gave 1.6553 and 1.6433 V.
-  The loop gain in place stays 29.6 at setting 0 and tt, pm_cm 82.2 degrees
-  at tt, and the VGA's supply current falls from 0.268 to 0.267 mA.
+  of the whole is then 1.6491 V at tt
+  (``signoff sim signoff/gazalf.toml func --corner tt --samples 0``), and
+  output_cm reads 1.6484 (fast) to 1.6504 V (slow) in the CI run of
+  c9541f4. The VGA's loop gain in place stays 29.6 at setting 0 and tt,
+  pm_cm 82.2 degrees at tt (``signoff sim`` of vga and stab at tt), and the
+  VGA's supply current falls from 0.268 to 0.267 mA.
