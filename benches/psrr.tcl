@@ -2,8 +2,7 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 
 set range $env(SIGNOFF_RANGE)
-# where the operating points of this case's decks start: the first probe's
-bench::start_point 27 [dict create range 1 code 8]
+bench::probe_start_point
 set code [bench::trim_code]
 
 set from_input [bench::signal_lines]

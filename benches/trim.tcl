@@ -3,8 +3,7 @@ source [file join [file dirname [info script]] lib bench.tcl]
 
 set range $env(SIGNOFF_RANGE)
 set fnom [bench::fnom $range]
-# where the operating points of this case's decks start: the first probe's
-bench::start_point 27 [dict create range 1 code 8]
+bench::probe_start_point
 
 # The code is searched in the high range and serves both ranges. At a
 # nominal corner the sweep of every code in the high range is that search, and

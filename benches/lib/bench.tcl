@@ -60,9 +60,9 @@ proc bench::deck {name temp params body} {
     variable dir
     variable vdd
     variable vref
+    variable nodeset
     set text "* $name\n[header $temp]\n.include $::env(SIGNOFF_NETLIST)\n[fixture]\n"
     append text ".param vdd=$vdd vref=$vref\n"
-    variable nodeset
     if {$nodeset ne {}} {
         append text ".include $nodeset\n"
     }
@@ -184,6 +184,12 @@ proc bench::probe_cutoff {code} {
     run $name
     lassign [gain_db $name.raw] freqs gain
     gazalf::f3db $freqs $gain
+}
+
+# The start point for a case of probes: the first probe's conditions, code 8
+# (the bisection's first) in the high range at 27 C
+proc bench::probe_start_point {} {
+    start_point 27 [dict create range 1 code 8]
 }
 
 # The trim code alone, by bisection: five runs or so in place of the sixteen
