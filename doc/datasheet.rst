@@ -109,7 +109,7 @@ a SAR ADC's sampling capacitor of up to 2 pF per side.
 The gain pins may change at any time. A change moves the switch tree at the
 VGA's summing node to another feedback resistor and leaves the filter as it
 is; the cutoff stays within 0.04% of its value at setting 0 at every
-setting. The settling after a gain change was not simulated.
+setting (vga bench, CI run of c9541f4). The settling after a gain change was not simulated.
 
 The trim is done once, at 27 C, in the 500 kHz range:
 
@@ -356,7 +356,9 @@ left; the fast corner draws 5.16 mA.
 Gain steps
 ----------
 
-The VGA (xschem/vga.sch) follows stage 3 and drives the outputs. It is a
+The figures of this section come from the CI run of c9541f4 unless another
+run is named. The VGA (xschem/vga.sch) follows stage 3 and drives the
+outputs. It is a
 fully differential inverting amplifier: a fixed Rin of 40 kOhm per side
 from stage 3's outputs to the summing nodes, and eight feedback resistors
 Rf(k) from each output, of 40.8 kOhm for setting 0 up to 458.4 kOhm for
@@ -563,7 +565,7 @@ while the transistor filter takes stage 1 from its extraction.
      - +0.05%
 
 The model bench also compares the gain at every setting, at a tenth of the
-nominal cutoff: the model is within 0.005 dB of the transistors at every
+nominal cutoff (CI run of c9541f4): the model is within 0.005 dB of the transistors at every
 setting, corner and range (0.0005 dB at tt in the 100 kHz range, 0.003 dB
 in the 500 kHz range, 0.0043 dB at most, slow, 500 kHz).
 

@@ -34,7 +34,8 @@ least 20 at every setting. Stage 1 is drawn (layout/biquad_q1932.tcl), and
 every row of the whole simulates its extraction. A Verilog-A model of the
 whole (model/) takes its OTA and tune figures from block runs at each corner
 and agrees with the transistors' cutoff within 0.4% and their gain at every
-setting within 0.005 dB.
+setting within 0.005 dB. These figures, like those below, come from the CI
+run of c9541f4.
 
 ## Results
 
