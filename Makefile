@@ -10,7 +10,7 @@ LEAVES := ota bias tune_dac tune_servo range_driver vga
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 
-.PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings clean
+.PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change vga-alone sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -121,6 +121,12 @@ range-change: netlist model layout lvs-netlist extract
 	signoff sim benches/range_change.toml range_change --corner tt --samples 0 --out build/range_change
 	GAZALF_COMMIT=$(COMMIT) tclsh benches/record_range_change.tcl build/range_change/spec/range_change \
 	  doc/results/range_change.rst "make range-change"
+
+# the VGA alone over corners, temperature and supply, recorded in doc/results
+vga-alone: netlist
+	signoff sim benches/vga_alone.toml vga_alone --corner tt,slow,fast,ss_3v0_hot,ff_3v6_cold --samples 0 --out build/vga_alone
+	GAZALF_COMMIT=$(COMMIT) tclsh benches/record_vga_alone.tcl build/vga_alone/spec/vga_alone \
+	  doc/results/vga_alone.rst "make vga-alone"
 
 # trim, stab and op at the crossings of the corners, outside CI
 CROSSINGS := ff_3v0_hot,ss_3v0_cold_fast_passives,ff_3v6_hot_slow_passives,sf,fs

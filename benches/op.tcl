@@ -3,12 +3,16 @@ source [file join [file dirname [info script]] lib bench.tcl]
 
 # Switches, triode devices and start-up are left out: the DAC tree and its
 # inverters, the range driver, the bank gates, keepers and tune PMOS (gates on
-# sel, sel_b or vtune), the VGA's gain switches and their inverters (gates on
-# the gain pins or their buffered lines), the servo's replica and the bias start-up, and the
-# drawn stage's dummies (drain on source).
+# sel, sel_b or vtune), the VGA's gain switches, their decoder and its
+# inverters (gates on the gain pins, their buffered lines or the decoder's
+# lines) and the always-on switches beside Rin, the servo's replica and the
+# bias start-up, and the drawn stage's dummies (drain on source).
 set skip_cells {tune_dac range_driver}
 set skip_gates {sel sel_b vtune gain2 gain1 gain0 g2n g2b g1n g1b g0n g0b}
-set skip_devices {tune_servo {xm20 xm21 xm22 xm23} bias {xm80 xm81 xm82}}
+foreach k {0 1 2 3 4 5 6 7} {
+    lappend skip_gates d$k d${k}b
+}
+set skip_devices {tune_servo {xm20 xm21 xm22 xm23} bias {xm80 xm81 xm82} vga {xmwpn xmwpp xmwnn xmwnp}}
 
 set checked {}
 foreach device [gazalf::mos_devices [bench::subckts] gazalf xdut] {

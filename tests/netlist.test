@@ -175,6 +175,52 @@ xcw2 sp vss cparasitic c=30f
 .ends vga_model
 }
 
+set vga_two_stage {
+.subckt vga inp inn outp outn fbp fbn cmo cmi vcm ib sp sn gain2 gain1 gain0 vdd vss
+XMIP x1n sp tail vss sg13_hv_nmos w=20u l=0.5u ng=2 m=1
+XMIN x1p sn tail vss sg13_hv_nmos w=20u l=0.5u ng=2 m=1
+XMT tail ib vss vss sg13_hv_nmos w=8u l=2u ng=2 m=1
+XMB ib ib vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
+XMKP x1p ib vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
+XMKN x1n ib vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
+XM2P outp x1n vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2 m=1
+XM2N outn x1p vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2 m=1
+XM3P outp cmi vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1
+XM3N outn cmi vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1
+XRZP x1n zp vss rppd w=0.5u l=3u m=1 b=0
+XCCP zp outp cap_cmim w=20u l=20u m=1
+XRIP inp rip vss rppd w=0.5u l=70u m=1 b=0
+XMWP rip vdd sp vss sg13_hv_nmos w=5u l=0.45u ng=1 m=1
+XRF0 fbn r0 vss rppd w=0.5u l=70u m=1 b=0
+XS0 r0 d0 sp vss sg13_hv_nmos w=5u l=0.45u ng=1 m=1
+XIA g0n gain0 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XIB g1n gain1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XNA d0b g0n n0 vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+XNB n0 g1n vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+XPA d0b g0n vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XOA d0 d0b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XCW1 d0 vss cparasitic C=20f
+.ends
+}
+
+test vga-1.2 {Miller network goes with the OTA; replica switch, decoder and its inner node stay} -body {
+    gazalf::model_vga [gazalf::spice_subckts $vga_two_stage] vga
+} -result {.subckt vga_model inp inn outp outn fbp fbn cmo cmi vcm ib sp sn gain2 gain1 gain0 vdd vss
+nota sp sn outp outn vga_ota
+xrip inp rip vss rppd w=0.5u l=70u m=1 b=0
+xmwp rip vdd sp vss sg13_hv_nmos w=5u l=0.45u ng=1 m=1
+xrf0 fbn r0 vss rppd w=0.5u l=70u m=1 b=0
+xs0 r0 d0 sp vss sg13_hv_nmos w=5u l=0.45u ng=1 m=1
+xia g0n gain0 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xib g1n gain1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xna d0b g0n n0 vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+xnb n0 g1n vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+xpa d0b g0n vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+xoa d0 d0b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xcw1 d0 vss cparasitic c=20f
+.ends vga_model
+}
+
 test vga-2.1 {a cell without the gain pins fails} -body {
     gazalf::model_vga [gazalf::spice_subckts [string map {{ gain2 gain1} { gain1}} $vga]] vga
 } -returnCodes error -match glob -result {*has no port gain2*}

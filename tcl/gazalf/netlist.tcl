@@ -176,10 +176,12 @@ proc ::gazalf::model_stage {subckts cell} {
 # The VGA of the behavioural model. The flat cell draws its OTA with the
 # bias and CMFB beside the resistors and gain switches, so the OTA is found by
 # its nets: every MOS that the gain pins do not drive, through their
-# inverters, is the OTA's, and so is every element on a net inside the OTA.
-# They become one Verilog-A device, inputs on sp/sn and outputs on outp/outn,
-# with the model CELL_ota. The resistors, CF capacitors, gain switches,
-# inverters and wire loads stay.
+# inverters and decoder, and that is no switch onto a summing node (sp, sn),
+# is the OTA's. So is every element on a net inside the OTA, and a net that
+# only reaches the OTA through a resistor or capacitor (the Miller network)
+# is inside too. They become one Verilog-A device, inputs on sp/sn and
+# outputs on outp/outn, with the model CELL_ota. The resistors, CF
+# capacitors, switches, decoder and wire loads stay.
 proc ::gazalf::model_vga {subckts cell} {
     if {![dict exists $subckts $cell]} {
         error "model_vga: no subcircuit $cell"
@@ -193,7 +195,7 @@ proc ::gazalf::model_vga {subckts cell} {
     set lines [dict get $subckts $cell lines]
     set mos_models {sg13_hv_nmos sg13_hv_pmos}
 
-    # gain lines: the pins and their inverter outputs
+    # gain lines: the pins, their inverter outputs and the decoder's lines
     set gain_nets {gain2 gain1 gain0}
     set grown 1
     while {$grown} {
@@ -208,12 +210,19 @@ proc ::gazalf::model_vga {subckts cell} {
         }
     }
 
+    # an OTA device: a MOS neither on a gain line nor switching onto sp or sn
+    set is_ota {{nodes gain_nets mos_models} {
+        lassign $nodes drain gate source
+        expr {[lindex $nodes end] in $mos_models && $gate ni $gain_nets
+            && $drain ni {sp sn} && $source ni {sp sn}}
+    }}
+
     # nets inside the OTA
     set inside {}
     set devices 0
     foreach words $lines {
         set nodes [Nodes [lrange $words 1 end]]
-        if {[lindex $nodes end] in $mos_models && [lindex $nodes 1] ni $gain_nets} {
+        if {[apply $is_ota $nodes $gain_nets $mos_models]} {
             incr devices
             foreach net [lrange $nodes 0 3] {
                 if {$net ni $ports && $net ni $inside} {
@@ -225,12 +234,35 @@ proc ::gazalf::model_vga {subckts cell} {
     if {$devices < 10} {
         error "model_vga: only $devices OTA devices in $cell"
     }
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach words $lines {
+            set nodes [Nodes [lrange $words 1 end]]
+            if {[lindex $nodes end] in $mos_models} {
+                continue
+            }
+            set nodes [lrange $nodes 0 end-1]
+            set touched 0
+            foreach net $nodes {
+                if {$net in $inside} {
+                    set touched 1
+                }
+            }
+            foreach net $nodes {
+                if {$touched && $net ni $ports && $net ni $inside} {
+                    lappend inside $net
+                    set grown 1
+                }
+            }
+        }
+    }
 
     set text ".subckt ${cell}_model [join $ports]\nnota sp sn outp outn ${cell}_ota\n"
     set kept 0
     foreach words $lines {
         set nodes [Nodes [lrange $words 1 end]]
-        set ota [expr {[lindex $nodes end] in $mos_models && [lindex $nodes 1] ni $gain_nets}]
+        set ota [apply $is_ota $nodes $gain_nets $mos_models]
         foreach net [lrange $nodes 0 end-1] {
             if {$net in $inside} {
                 set ota 1
