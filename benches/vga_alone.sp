@@ -18,7 +18,7 @@ Rg0 g0_s gain0 1k
 
 Vip inp 0 DC 1.65 AC 0.5
 Vin inn 0 DC 1.65 AC -0.5
-X4 inp inn outp outn outp outn cm cm vcm ib5 sp sn gain2 gain1 gain0 vdd 0 vga
+X4 inp inn outp outn outp outn cm cm cma cma vcm ib5 sp sn gain2 gain1 gain0 vdd 0 vga
 Cloadp outp 0 2p
 Cloadn outn 0 2p
 

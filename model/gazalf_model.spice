@@ -19,5 +19,5 @@ Egain0 gain0 vss vdd vss {gain-2*floor(gain/2)}
 X1 inp inn o1p o1n o1p o1n vss vss vss vss vtune sel sel_b vdd vss biquad_q1932_model
 X2 o1p o1n o2p o2n o2p o2n vss vss vss vss vtune sel sel_b vdd vss biquad_q0707_model
 X3 o2p o2n o3p o3n o3p o3n vss vss vss vss vtune sel sel_b vdd vss biquad_q0518_model
-X4 o3p o3n outp outn outp outn vss vss vss vss sump sumn gain2 gain1 gain0 vdd vss vga_model
+X4 o3p o3n outp outn outp outn vss vss vss vss vss vss sump sumn gain2 gain1 gain0 vdd vss vga_model
 .ends gazalf_model

@@ -7,7 +7,7 @@
 + o1p f1p o1n f1n cmo1 cmi1
 + o2p f2p o2n f2n cmo2 cmi2
 + o3p f3p o3n f3n cmo3 cmi3
-+ f4p f4n cmo4 cmi4
++ f4p f4n cmo4 cmi4 cmo4a cmi4a
 + bias_o bias_i servo_o servo_i vi_o vi_i lv_o lv_i
 
 * references and tune
@@ -22,7 +22,7 @@ X2 o1p o1n o2p o2n f2p f2n cmo2 cmi2 vcm ib2 vtune sel sel_b vdd vss biquad_q070
 X3 o2p o2n o3p o3n f3p f3n cmo3 cmi3 vcm ib3 vtune sel sel_b vdd vss biquad_q0518
 
 * gain steps, drives the output pins; sump/sumn are its summing nodes
-X4 o3p o3n outp outn f4p f4n cmo4 cmi4 vcm ib5 sump sumn gain2 gain1 gain0 vdd vss vga
+X4 o3p o3n outp outn f4p f4n cmo4 cmi4 cmo4a cmi4a vcm ib5 sump sumn gain2 gain1 gain0 vdd vss vga
 
 * wire loads of the long shared nets
 XCvtune vtune vss cparasitic C=150f
@@ -40,6 +40,6 @@ Xcore inp inn outp outn vref range code3 code2 code1 code0 gain2 gain1 gain0 vdd
 + o1p o1p o1n o1n cm1 cm1
 + o2p o2p o2n o2n cm2 cm2
 + o3p o3p o3n o3n cm3 cm3
-+ outp outn cm4 cm4
++ outp outn cm4 cm4 cm4a cm4a
 + bl bl sl sl vl vl ll ll gazalf_open
 .ends gazalf

@@ -5,7 +5,7 @@
 # the table and rerun; vga.sch is never edited by hand.
 
 set ports {
-    ipin inp ipin inn opin outp opin outn iopin fbp iopin fbn opin cmo ipin cmi
+    ipin inp ipin inn opin outp opin outn iopin fbp iopin fbn opin cmo ipin cmi opin cmo1 ipin cmi1
     ipin vcm iopin ib iopin sp iopin sn ipin gain2 ipin gain1 ipin gain0
     iopin vdd iopin vss
 }
@@ -56,8 +56,8 @@ section "input pair, cascoded" {
 }
 
 section "first-stage output" {
-    M MSP pmos x1p pf   vdd   vdd 45 1 9 "9 units of MPB, set by the first stage's common-mode loop"
-    M MSN pmos x1n pf   vdd   vdd 45 1 9 "same as MSP"
+    M MSP pmos x1p cmi1 vdd   vdd 45 1 9 "9 units of MPB, set by the first stage's common-mode loop"
+    M MSN pmos x1n cmi1 vdd   vdd 45 1 9 "same as MSP"
     M MNP nmos x1p   ncas sinkp vss 10 1 2 "cascode lifts the first stage's gain"
     M MNN nmos x1n   ncas sinkn vss 10 1 2 "same as MNP"
     M MKP nmos sinkp ib   vss   vss 12 2 3 "3 ib, fixed: the fold sources follow the pair"
@@ -67,13 +67,14 @@ section "first-stage output" {
 # The first stage's common mode is held by its own loop: M4 copies the second
 # stage's current at an eighth, and the fold sources follow it. The output's
 # loop then acts on the second stage alone, and no common-mode path runs from
-# the outputs through Rf and the pair back to the outputs.
+# the outputs through Rf and the pair back to the outputs. The loop leaves
+# the cell at cmo1/cmi1, which the top joins, so it can be opened in place.
 section "first-stage common mode" {
     M M4P pmos xs x1p vdd vdd 5 0.5 1 "an eighth of M2P, senses x1p"
     M M4N pmos xs x1n vdd vdd 5 0.5 1 "same as M4P"
     M MXS nmos xs xs vss vss 8 1 4 "diode, takes both senses"
-    M MXM nmos pf xs vss vss 4 1 2 "half of MXS: M2 near 6 ib when the fold sources carry the pair and MKP"
-    M MPF pmos pf pf vdd vdd 5 1 1 "diode of the fold sources, an MPB unit"
+    M MXM nmos cmo1 xs vss vss 4 1 2 "half of MXS: M2 near 6 ib when the fold sources carry the pair and MKP"
+    M MPF pmos cmi1 cmi1 vdd vdd 5 1 1 "diode of the fold sources, an MPB unit"
 }
 
 section "second stage and Miller compensation" {
@@ -161,7 +162,7 @@ set index 0
 foreach {net load reason} {
     outp 50 "output route" outn 50 "output route" sp 30 "summing node, both switch rows"
     sn 30 "summing node, both switch rows" x1p 30 "first-stage output to M2" x1n 30 "first-stage output to M2"
-    pb 20 "bias line" pf 30 "fold source gates" cmi 30 "bias line"
+    pb 20 "bias line" cmi1 30 "fold source gates" cmi 30 "bias line"
     ncas 20 "bias line" ncin 20 "bias line" vmid 20 "sense midpoint"
 } {
     lappend devices P CW$index $net $load $reason

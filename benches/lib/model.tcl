@@ -52,7 +52,7 @@ proc model::ota_cards {} {
     set control "op\n"
     foreach {stage cell} [concat $stages $vga] {
         if {$cell eq "vga"} {
-            append body "Xota$stage rp$stage rn$stage op$stage on$stage fp$stage fn$stage cm$stage cm$stage vcm ib5"
+            append body "Xota$stage rp$stage rn$stage op$stage on$stage fp$stage fn$stage cm$stage cm$stage cf$stage cf$stage vcm ib5"
             append body " ip$stage in$stage 0 0 0 vdd 0 vga\n"
             append body "Lrp$stage on$stage rp$stage 1g\nLrn$stage op$stage rn$stage 1g\n"
             append body "Lfp$stage op$stage fp$stage 1g\nLfn$stage on$stage fn$stage 1g\n"
