@@ -43,7 +43,10 @@ proc model::design {} {
 # The VGA's OTA is drawn inside its cell, so the whole cell is run, setting 0,
 # with its summing nodes as the OTA's inputs. Its input and feedback ends are
 # driven with the summing node's own signal through 1 F, so that Rin, Rf and
-# CF carry no signal current and only the OTA's input is measured.
+# CF carry no signal current and only the OTA's input is measured. At DC the
+# feedback ends sit on the outputs and the input ends on 1.65 V, as stage 3
+# holds them in the filter: with the input ends on the outputs too, the
+# two-stage OTA's operating point failed in every stepping method.
 proc model::ota_cards {} {
     variable stages
     variable vga
@@ -54,7 +57,8 @@ proc model::ota_cards {} {
         if {$cell eq "vga"} {
             append body "Xota$stage rp$stage rn$stage op$stage on$stage fp$stage fn$stage cm$stage cm$stage cf$stage cf$stage vcm ib5"
             append body " ip$stage in$stage 0 0 0 vdd 0 vga\n"
-            append body "Lrp$stage on$stage rp$stage 1g\nLrn$stage op$stage rn$stage 1g\n"
+            append body "Vcm$stage cm_in$stage 0 1.65\n"
+            append body "Lrp$stage cm_in$stage rp$stage 1g\nLrn$stage cm_in$stage rn$stage 1g\n"
             append body "Lfp$stage op$stage fp$stage 1g\nLfn$stage on$stage fn$stage 1g\n"
             append body "Crp$stage rp$stage sp 1\nCfn$stage fn$stage sp 1\n"
             append body "Crn$stage rn$stage sn 1\nCfp$stage fp$stage sn 1\n"
