@@ -230,4 +230,32 @@ test noise-2.1 {agrees with the integral of ngspice} -body {
     expr {abs($rms / $total - 1.0) < 1e-6}
 } -result 1
 
+# Settling
+test settling-1.1 {exponential decay to 1% of its start} -body {
+    set times {}
+    for {set k 0} {$k <= 2000} {incr k} {lappend times [expr {$k * 1e-9}]}
+    set errors [lmap t $times {expr {-0.5 * exp(-$t / 100e-9)}}]
+    gazalf::settling_time $times $errors 5e-3
+} -match relative -result [list [expr {100e-9 * log(100.0)}] 1e-3]
+
+test settling-1.2 {counted from the first point, last exit from the band} -body {
+    gazalf::settling_time {2.0 3.0 4.0 5.0 6.0} {0.0 2.0 0.5 -3.0 0.0} 1.0
+} -match absolute -result {3.6666667 1e-6}
+
+test settling-1.3 {an error that never leaves the band} -body {
+    gazalf::settling_time {0 1 2} {0.1 -0.2 0.1} 1.0
+} -result 0.0
+
+test settling-2.1 {a record that ends outside the band fails} -body {
+    gazalf::settling_time {0 1 2} {0.1 0.2 -1.5} 1.0
+} -returnCodes error -match glob -result {settling_time: the error is -1.5 at the end of the record*}
+
+test settling-2.2 {a garbled error fails} -body {
+    gazalf::settling_time {0 1 2} {0.1 nan 0.1} 1.0
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test settling-2.3 {a limit that is not positive fails} -body {
+    gazalf::settling_time {0 1 2} {0.1 0.2 0.1} 0
+} -returnCodes error -match glob -result {*must be positive*}
+
 cleanupTests

@@ -269,3 +269,28 @@ proc ::gazalf::noise_rms {freqs density f1 f2} {
     }
     return [expr {sqrt($total)}]
 }
+
+# Time from the first point of a record until the error last comes back
+# inside +-limit, 0 if it never leaves. A record that ends outside the band
+# has not settled and fails.
+proc ::gazalf::settling_time {times errors limit} {
+    CheckCurve settling_time $times $errors 2
+    check_numbers settling_time "the limit" [list $limit]
+    if {$limit <= 0} {
+        error "settling_time: the limit must be positive, got $limit"
+    }
+    if {abs([lindex $errors end]) > $limit} {
+        error "settling_time: the error is [format %.3g [lindex $errors end]] at the end of the record, outside +-[format %.3g $limit]"
+    }
+    set settled [lindex $times 0]
+    set t0 {}
+    foreach t $times e $errors {
+        set e [expr {abs($e)}]
+        if {$t0 ne {} && $e0 > $limit && $e <= $limit} {
+            set settled [LinePoint $e0 $t0 $e $t $limit]
+        }
+        set t0 $t
+        set e0 $e
+    }
+    expr {double($settled - [lindex $times 0])}
+}
