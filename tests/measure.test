@@ -258,4 +258,17 @@ test settling-2.3 {a limit that is not positive fails} -body {
     gazalf::settling_time {0 1 2} {0.1 0.2 0.1} 0
 } -returnCodes error -match glob -result {*must be positive*}
 
+# Windows of a record
+test window-1.1 {ends included} -body {
+    gazalf::window {0 1 2 3 4} {10 11 12 13 14} 1 3
+} -result {{1 2 3} {11 12 13}}
+
+test window-2.1 {a window with one point fails} -body {
+    gazalf::window {0 1 2 3 4} {10 11 12 13 14} 1.5 2.5
+} -returnCodes error -match glob -result {window: fewer than two points*}
+
+test window-2.2 {a garbled end fails} -body {
+    gazalf::window {0 1 2 3 4} {10 11 12 13 14} 1 x
+} -returnCodes error -match glob -result {*not a finite number*}
+
 cleanupTests

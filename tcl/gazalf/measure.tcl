@@ -294,3 +294,21 @@ proc ::gazalf::settling_time {times errors limit} {
     }
     expr {double($settled - [lindex $times 0])}
 }
+
+# Points of a record from tfrom to tto, ends included, as two lists
+proc ::gazalf::window {times values tfrom tto} {
+    CheckCurve window $times $values 2
+    check_numbers window "the window's ends" [list $tfrom $tto]
+    set xs {}
+    set ys {}
+    foreach t $times v $values {
+        if {$t >= $tfrom && $t <= $tto} {
+            lappend xs $t
+            lappend ys $v
+        }
+    }
+    if {[llength $xs] < 2} {
+        error "window: fewer than two points from $tfrom to $tto s"
+    }
+    list $xs $ys
+}
