@@ -10,7 +10,7 @@ LEAVES := ota bias tune_dac tune_servo range_driver vga
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 
-.PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings clean
+.PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change sampling gain-change sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -121,6 +121,28 @@ range-change: netlist model layout lvs-netlist extract
 	signoff sim benches/range_change.toml range_change --corner tt --samples 0 --out build/range_change
 	GAZALF_COMMIT=$(COMMIT) tclsh benches/record_range_change.tcl build/range_change/spec/range_change \
 	  doc/results/range_change.rst "make range-change"
+
+# Where the two benches below write their runs, and how many cores they take
+# (signoff's default unless JOBS is set)
+RUNS ?= build
+JOBS ?=
+SIM_JOBS = $(if $(JOBS),-j $(JOBS))
+
+# outputs sampled by a SAR ADC's switched 2 pF, against the plain load, at gain
+# settings 0 and 7 in both ranges at the typical corner, recorded in doc/results
+sampling: netlist model layout lvs-netlist extract
+	signoff sim benches/sampling.toml sampling --corner tt --samples 0 --at gain=0,7 --at range=0,1 \
+	  $(SIM_JOBS) --out $(RUNS)/sampling
+	GAZALF_COMMIT=$(COMMIT) tclsh benches/record_sampling.tcl $(RUNS)/sampling/spec/sampling \
+	  doc/results/sampling.rst "make sampling"
+
+# settling after the gain pins step from setting 0 to 7 and back with a tone
+# running, at the typical corner in both ranges, recorded in doc/results
+gain-change: netlist model layout lvs-netlist extract
+	signoff sim benches/gain_change.toml gain_change --corner tt --samples 0 --at range=0,1 \
+	  $(SIM_JOBS) --out $(RUNS)/gain_change
+	GAZALF_COMMIT=$(COMMIT) tclsh benches/record_gain_change.tcl $(RUNS)/gain_change/spec/gain_change \
+	  doc/results/gain_change.rst "make gain-change"
 
 # trim, stab and op at the crossings of the corners, outside CI
 CROSSINGS := ff_3v0_hot,ss_3v0_cold_fast_passives,ff_3v6_hot_slow_passives,sf,fs
