@@ -16,9 +16,8 @@ set drive [gazalf::vec $plot v(gain_drive)]
 # pin edges, where the drive crosses half the supply
 set half [expr {$env(SIGNOFF_VDD) / 2.0}]
 set edges {}
-set k0 0
 foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] d0 [lrange $drive 0 end-1] d1 [lrange $drive 1 end] {
-    if {($d0 - $half) * ($d1 - $half) < 0 || ($d1 == $half && $d0 != $half)} {
+    if {($d0 < $half) != ($d1 < $half)} {
         lappend edges [gazalf::LinePoint $d0 $t0 $d1 $t1 $half]
     }
 }
