@@ -1,7 +1,7 @@
 # Records the figures of the sampling runs: record_sampling.tcl RUNS_DIR TABLE.rst COMMAND
 lassign $argv runs table_path command
 set names {plain_gain_db adc_gain_db adc_delay_ns plain_thd_db adc_thd_db plain_residual_uv adc_residual_uv
-    plain_vout_vpp ftone_hz}
+    plain_vga_delay_ns adc_vga_delay_ns ftone_hz}
 
 proc post_log {runs range setting} {
     set dirs [glob -nocomplain -type d [file join $runs *_gain_${setting}*_range_${range}*]]
@@ -40,14 +40,15 @@ puts $f "(an odd number of periods). A sine with its 2nd to 7th harmonics and a"
 puts $f "constant is fitted to each record by least squares. The gain is the"
 puts $f "fundamental against the differential input, the delay is the ADC's"
 puts $f "fundamental behind the plain load's, and the residual is the rms of what the"
-puts $f "fit leaves.\n"
-puts $f ".. csv-table::\n   :header: Range, Setting, \"Gain, plain (dB)\", \"Gain, ADC (dB)\", Delay (ns), \"THD, plain (dBc)\", \"THD, ADC (dBc)\", \"Residual, plain (uV)\", \"Residual, ADC (uV)\"\n"
+puts $f "fit leaves. The VGA's lag is that of the outputs' fundamental behind the one"
+puts $f "at the VGA's input (o3p, o3n), in the same run.\n"
+puts $f ".. csv-table::\n   :header: Range, Setting, \"Gain, plain (dB)\", \"Gain, ADC (dB)\", Delay (ns), \"THD, plain (dBc)\", \"THD, ADC (dBc)\", \"Residual, plain (uV)\", \"Residual, ADC (uV)\", \"VGA lag, plain (ns)\", \"VGA lag, ADC (ns)\"\n"
 foreach range {0 1} label {{100 kHz} {500 kHz}} {
     foreach setting {0 7} {
         set v [lmap name $names {set value($range,$setting,$name)}]
-        lassign $v plain_gain adc_gain delay plain_thd adc_thd plain_residual adc_residual
-        puts $f [format "   %s, %d, %.3f, %.3f, %.2f, %.1f, %.1f, %.1f, %.1f" $label $setting \
-            $plain_gain $adc_gain $delay $plain_thd $adc_thd $plain_residual $adc_residual]
+        lassign $v plain_gain adc_gain delay plain_thd adc_thd plain_residual adc_residual plain_lag adc_lag
+        puts $f [format "   %s, %d, %.3f, %.3f, %.2f, %.1f, %.1f, %.2f, %.2f, %.1f, %.1f" $label $setting \
+            $plain_gain $adc_gain $delay $plain_thd $adc_thd $plain_residual $adc_residual $plain_lag $adc_lag]
     }
 }
 close $f

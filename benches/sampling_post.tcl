@@ -78,8 +78,7 @@ foreach load {plain adc} positive {v(outp) v(adc_capp)} negative {v(outn) v(adc_
     gazalf::figure ${load}_residual_uv [expr {[dict get $fit($load) residual_rms] * 1e6}]
     gazalf::figure ${load}_vout_vpp [expr {2.0 * $amplitude}]
 
-    # The VGA inverts, so its input is taken the other way round.
-    set vga_input [gazalf::sine_fit $instants [differential $plot($load) v(xdut.o3n) v(xdut.o3p) $picks($load)] \
+    set vga_input [gazalf::sine_fit $instants [differential $plot($load) v(xdut.o3p) v(xdut.o3n) $picks($load)] \
         $ftone -harmonics 1]
     gazalf::figure ${load}_vga_delay_ns [lag_ns $vga_input $fit($load) $ftone]
 }
