@@ -55,9 +55,12 @@ foreach edge $edges stop $stops direction {up down up down} phase {zero zero pea
 
     lassign [gazalf::window $times $cm [expr {$edge - 0.1 * $period}] $edge] - before
     set before [expr {[tcl::mathop::+ {*}$before] / [llength $before]}]
-    lassign [gazalf::window $times $cm $edge $stop] - after
-    dict lappend cm_excursion $direction [tcl::mathfunc::max {*}[lmap v $after {expr {abs($v - $before) * 1e3}}]]
+    lassign [gazalf::window $times $cm $edge $stop] xs ys
+    set excursion [lmap v $ys {expr {$v - $before}}]
+    dict lappend cm_excursion $direction [tcl::mathfunc::max {*}[lmap v $excursion {expr {abs($v) * 1e3}}]]
+    dict lappend cm_settle $direction [gazalf::settling_time $xs $excursion 1e-3]
 }
 foreach direction {up down} {
     gazalf::figure cm_${direction}_mv [tcl::mathfunc::max {*}[dict get $cm_excursion $direction]]
+    gazalf::figure cm_${direction}_settle_ns [expr {[tcl::mathfunc::max {*}[dict get $cm_settle $direction]] * 1e9}]
 }

@@ -1,7 +1,7 @@
 # Records the figures of the gain_change runs: record_gain_change.tcl RUNS_DIR TABLE.rst COMMAND
 lassign $argv runs table_path command
-set names {settle_up_zero_ns settle_up_peak_ns glitch_up_mv cm_up_mv vout_up_vpp
-    settle_down_zero_ns settle_down_peak_ns glitch_down_mv cm_down_mv vout_down_vpp}
+set names {settle_up_zero_ns settle_up_peak_ns glitch_up_mv cm_up_mv cm_up_settle_ns vout_up_vpp
+    settle_down_zero_ns settle_down_peak_ns glitch_down_mv cm_down_mv cm_down_settle_ns vout_down_vpp}
 
 foreach range {0 1} {
     set dirs [glob -nocomplain -type d [file join $runs *_range_${range}*]]
@@ -33,13 +33,15 @@ puts $f "over the last tone period before the next change, and settling is count
 puts $f "from the pin edge to the last time the error leaves 1% of that sine's"
 puts $f "amplitude. The glitch is the largest error after a change at the zero"
 puts $f "crossing, where the ideal output does not jump. The common-mode excursion is"
-puts $f "taken against the mean over a tenth of a period before the change, the larger"
-puts $f "of the two changes.\n"
-puts $f ".. csv-table::\n   :header: Range, Change, \"Settling to 1%, zero crossing (ns)\", \"Settling to 1%, peak (ns)\", Largest glitch (mV), Common-mode excursion (mV)\n"
+puts $f "taken against the mean over a tenth of a period before the change, and"
+puts $f "settles when it stays within 1 mV. Both are the larger of the two changes in"
+puts $f "each direction.\n"
+puts $f ".. csv-table::\n   :header: Range, Change, \"Settling to 1%, zero crossing (ns)\", \"Settling to 1%, peak (ns)\", Largest glitch (mV), Common-mode excursion (mV), Common-mode settling to 1 mV (ns)\n"
 foreach range {0 1} label {{100 kHz} {500 kHz}} {
     foreach direction {up down} name {{0 to 7} {7 to 0}} {
-        puts $f [format "   %s, %s, %.0f, %.0f, %.2f, %.1f" $label $name $value($range,settle_${direction}_zero_ns) \
-            $value($range,settle_${direction}_peak_ns) $value($range,glitch_${direction}_mv) $value($range,cm_${direction}_mv)]
+        puts $f [format "   %s, %s, %.0f, %.0f, %.2f, %.1f, %.0f" $label $name $value($range,settle_${direction}_zero_ns) \
+            $value($range,settle_${direction}_peak_ns) $value($range,glitch_${direction}_mv) \
+            $value($range,cm_${direction}_mv) $value($range,cm_${direction}_settle_ns)]
     }
 }
 close $f
