@@ -269,3 +269,46 @@ proc ::gazalf::noise_rms {freqs density f1 f2} {
     }
     return [expr {sqrt($total)}]
 }
+
+# Time from the first point of a record until the error last comes back
+# inside +-limit, 0 if it never leaves. A record that ends outside the band
+# has not settled and fails.
+proc ::gazalf::settling_time {times errors limit} {
+    CheckCurve settling_time $times $errors 2
+    check_numbers settling_time "the limit" [list $limit]
+    if {$limit <= 0} {
+        error "settling_time: the limit must be positive, got $limit"
+    }
+    if {abs([lindex $errors end]) > $limit} {
+        error "settling_time: the error is [format %.3g [lindex $errors end]] at the end of the record, outside +-[format %.3g $limit]"
+    }
+    set settled [lindex $times 0]
+    set t0 {}
+    foreach t $times e $errors {
+        set e [expr {abs($e)}]
+        if {$t0 ne {} && $e0 > $limit && $e <= $limit} {
+            set settled [LinePoint $e0 $t0 $e $t $limit]
+        }
+        set t0 $t
+        set e0 $e
+    }
+    expr {double($settled - [lindex $times 0])}
+}
+
+# Points of a record from tfrom to tto, ends included, as two lists
+proc ::gazalf::window {times values tfrom tto} {
+    CheckCurve window $times $values 2
+    check_numbers window "the window's ends" [list $tfrom $tto]
+    set xs {}
+    set ys {}
+    foreach t $times v $values {
+        if {$t >= $tfrom && $t <= $tto} {
+            lappend xs $t
+            lappend ys $v
+        }
+    }
+    if {[llength $xs] < 2} {
+        error "window: fewer than two points from $tfrom to $tto s"
+    }
+    list $xs $ys
+}
