@@ -21,20 +21,24 @@ proc section {title devices} {
     lappend ::sections $title [uplevel 1 [list subst $devices]]
 }
 
-# gain code and the eight feedback ratios. Rf(0) is 39.5 k; Rin is 1.44%
-# above it, 0.125 dB, which centres the whole at 9 dB over the corners
-# (the filter alone runs 0.125 dB high at tt).
+# gain code and the eight feedback ratios. Rf(0) is 39.5 k; Rin is 1.79%
+# above it, 0.155 dB, which centres the whole between the gain limits over
+# the corners with mismatch (the filter alone runs 0.125 dB high at tt).
 set rin 39536.0
-set scale 1.01443
+set scale 1.01794
 set ratios {}
 for {set k 0} {$k < 8} {incr k} {
     lappend ratios [expr {10.0 ** (3.0 * $k / 20.0)}]
 }
 
-# rppd at tt: 140 Ohm of heads and 507.8 Ohm a micron of leff, where
-# leff = (b + 1) l + 0.727 b for w = 0.5 um; the segment length for a value
-proc rppd_length {ohms bends} {
-    format %.2f [expr {(($ohms - 140.0) / 507.8 - 0.727 * $bends) / ($bends + 1)}]
+# rppd at tt: heads of 70 Ohm um / w and 257 Ohm a square of leff / (w + 6 nm),
+# where leff = (b + 1) l + (1.081 (w + 6 nm) + 0.18 um) b; the segment length
+# for a value
+proc rppd_length {ohms bends {w 0.5}} {
+    set weff [expr {$w + 0.006}]
+    set per_um [expr {256.9 / $weff}]
+    set heads [expr {70.0 / $w}]
+    format %.2f [expr {(($ohms - $heads) / $per_um - (1.081 * $weff + 0.18) * $bends) / ($bends + 1)}]
 }
 
 section "bias from one ib of 8 uA" {
@@ -107,7 +111,7 @@ section "common-mode feedback" {
 # of every resistor in the loop and drops out of the gain.
 foreach {half from sum in} {P fbn sp inp N fbp sn inn} {
     set side [string tolower $half]
-    set devices [list R RI$half $in ri$side 0.5 [rppd_length [expr {$rin * $scale}] 0] 0 "40 k input resistor, Rf(0) x $scale"]
+    set devices [list R RI$half $in ri$side 1 [rppd_length [expr {$rin * $scale}] 0 1] 0 "40 k input resistor, Rf(0) x $scale, 1 um wide for matching"]
     set wn [format %.2f [expr {20.0 / $scale}]]
     set wp [format %.2f [expr {40.0 / $scale}]]
     lappend devices M MW${half}N nmos ri$side vdd $sum vss $wn 0.45 4 "always on, switch 0 over $scale: the same share of Rin"
@@ -115,7 +119,7 @@ foreach {half from sum in} {P fbn sp inp N fbp sn inn} {
     foreach k {0 1 2 3 4 5 6 7} ratio $ratios {
         set bends [lindex {0 0 0 1 1 2 3 4} $k]
         set db [expr {3 * $k}]
-        lappend devices R RF$half$k $from r$side$k 0.5 [rppd_length [expr {$rin * $ratio}] $bends] $bends \
+        lappend devices R RF$half$k $from r$side$k 1 [rppd_length [expr {$rin * $ratio}] $bends 1] $bends \
             "Rf($k), $db dB, Rin x 10^([expr {3 * $k}]/20)"
         lappend devices C CF$half$k r$side$k $from [lindex {13.95 11.74 9.885 8.305 6.995 5.87 4.92 4.125} $k] \
             "CF Rf = Rin Csum keeps the feedback factor flat"
