@@ -103,19 +103,7 @@ proc bench::start_point {temp params} {
     set nodes [file join $dir start_nodes.txt]
     deck start $temp $params "[signal_lines]\n.control\nop\nprint all > $nodes\necho bench_done\n.endc"
     run start
-    set lines {}
-    foreach line [split [read_file $nodes] \n] {
-        if {[string trim $line] eq {}} continue
-        if {![regexp {^(\S+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
-            error "bench: start point: unparsed line '$line'"
-        }
-        # device-internal nodes and branch currents carry a '#'
-        if {[string first # $name] >= 0} continue
-        lappend lines ".nodeset v($name)=$value"
-    }
-    if {[llength $lines] < 100} {
-        error "bench: start point: only [llength $lines] nodes in $nodes"
-    }
+    set lines [gazalf::nodesets [read_file $nodes]]
     set path [file join $dir start.spice]
     set f [open $path w]
     puts $f "* start point of this case, written by bench::start_point\n[join $lines \n]"
