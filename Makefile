@@ -10,7 +10,7 @@ LEAVES := ota bias tune_dac tune_servo range_driver vga
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 
-.PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings clean
+.PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings ci-time clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -121,6 +121,13 @@ range-change: netlist model layout lvs-netlist extract
 	signoff sim benches/range_change.toml range_change --corner tt --samples 0 --out build/range_change
 	GAZALF_COMMIT=$(COMMIT) tclsh benches/record_range_change.tcl build/range_change/spec/range_change \
 	  doc/results/range_change.rst "make range-change"
+
+# seconds and runs of each bench of the last sign-off run, recorded in
+# doc/results; CI_TIME_RUNS and CI_TIME_COMMAND name another run
+CI_TIME_RUNS ?= build/signoff/gazalf/spec
+CI_TIME_COMMAND ?= signoff run $(CONFIG)
+ci-time:
+	GAZALF_COMMIT=$(COMMIT) tclsh benches/ci_time.tcl $(CI_TIME_RUNS) doc/results/ci_time.rst "$(CI_TIME_COMMAND)"
 
 # trim, stab and op at the crossings of the corners, outside CI
 CROSSINGS := ff_3v0_hot,ss_3v0_cold_fast_passives,ff_3v6_hot_slow_passives,sf,fs
