@@ -1,4 +1,4 @@
-# thd: harmonics of the differential output over the last four tone periods
+# thd: harmonics of the differential output over the last two tone periods
 lappend auto_path [file join [pwd] tcl]
 package require gazalf_meas
 
@@ -8,6 +8,6 @@ set differential {}
 foreach p [gazalf::vec $plot v(outp)] n [gazalf::vec $plot v(outn)] {
     lappend differential [expr {$p - $n}]
 }
-set result [gazalf::thd [gazalf::vec $plot time] $differential $ftone -cycles 4 -harmonics 9]
+set result [gazalf::thd [gazalf::vec $plot time] $differential $ftone -cycles 2 -harmonics 9]
 gazalf::figure thd_db [dict get $result thd_db]
 gazalf::figure vout_vpp [expr {2.0 * [dict get $result fund_peak]}]
