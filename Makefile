@@ -96,9 +96,9 @@ sim-tt: netlist model layout lvs-netlist extract
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)$(shell git diff --quiet HEAD -- . ':!doc' 2>/dev/null || echo +changes)
 
 # PSRR from 1 kHz to 10 MHz at the typical corner, at the trimmed code,
-# recorded in doc/results
+# recorded in doc/results; the psrr bench sweeps only when asked to
 sweep-psrr: netlist model layout lvs-netlist extract
-	signoff sim $(CONFIG) psrr --corner tt
+	GAZALF_PSRR_SWEEP=1 signoff sim $(CONFIG) psrr --corner tt
 	GAZALF_COMMIT=$(COMMIT) tclsh benches/plot_psrr.tcl build/signoff/gazalf.sim.psrr/spec/psrr doc/plots/psrr.png \
 	  doc/results/sweep_psrr.rst "make sweep-psrr"
 

@@ -7,8 +7,8 @@ lassign $argv runs png table_path command
 set curves {}
 foreach range {1 0} {
     set dir [plot::run_dir $runs *range_${range}_sample_1]
-    lassign [gazalf::diff_gain_db [file join $dir input.raw]] freqs gain
-    lassign [gazalf::diff_gain_db [file join $dir supply.raw]] - supply
+    lassign [gazalf::diff_gain_db [file join $dir input_g0.raw]] freqs gain
+    lassign [gazalf::diff_gain_db [file join $dir supply_g0.raw]] - supply
     dict set curves $range [list $freqs [lmap g $gain s $supply {expr {$g - $s}}]]
 }
 plot::ranges $png {Differential PSRR (dB)} $curves

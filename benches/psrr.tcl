@@ -1,23 +1,61 @@
-# psrr: trim search, then differential gain and supply gain at 100 kHz
+# psrr: trim search, then differential gain and supply gain at 100 kHz, at the
+# filter's output and at stage 3's, at gain settings 0 and 7
 source [file join [file dirname [info script]] lib bench.tcl]
 
 set range $env(SIGNOFF_RANGE)
 bench::probe_start_point
 set code [bench::trim_code]
 
-set from_input [bench::signal_lines]
-set from_supply [string map [list {Vdd vdd 0 {vdd}} {Vdd vdd 0 DC {vdd} AC 1} { AC 0.5} {} { AC -0.5} {}] $from_input]
-set control ".control\nsave outp outn\nac dec 20 1k 10meg\nwrite [file join $bench::dir NAME.raw] v(outp) v(outn)\necho bench_done\n.endc"
-foreach name {input supply} body [list $from_input $from_supply] {
-    bench::deck $name $bench::temp [dict create range $range code $code] "$body\n[string map [list NAME $name] $control]"
-    bench::run $name
+# make sweep-psrr sets GAZALF_PSRR_SWEEP for its plot from 1 kHz to 10 MHz
+if {[info exists env(GAZALF_PSRR_SWEEP)] && $env(GAZALF_PSRR_SWEEP)} {
+    set analysis "ac dec 20 1k 10meg"
+} else {
+    set analysis "ac lin 1 100k 100k"
 }
 
-lassign [bench::gain_db input.raw] freqs gain
-lassign [bench::gain_db supply.raw] - supply_gain
-set gain_100k [gazalf::interp $freqs $gain 100e3 -logx]
-set supply_100k [gazalf::interp $freqs $supply_gain 100e3 -logx]
+# One deck: the input's and the supply's AC levels and the gain pins' sources
+# are altered between its four runs, so no reset parses it again.
+proc gain_pins {level} {
+    join [lmap pin {2 1 0} {string cat "alter vg$pin dc = " $level}] \n
+}
+
+proc run_lines {name} {
+    global analysis
+    set raw [file join $bench::dir $name.raw]
+    return "$analysis\nwrite $raw v(outp) v(outn) v(xdut.o3p) v(xdut.o3n)"
+}
+
+set body [string map [list {Vdd vdd 0 {vdd}} {Vdd vdd 0 DC {vdd} AC 0}] [bench::signal_lines]]
+set control [join [list .control "save outp outn xdut.o3p xdut.o3n" \
+    [run_lines input_g0] \
+    [gain_pins $bench::vdd] [run_lines input_g7] \
+    "alter vsp acmag = 0\nalter vsn acmag = 0\nalter vdd acmag = 1" [run_lines supply_g7] \
+    [gain_pins 0] [run_lines supply_g0] \
+    "echo bench_done" .endc] \n]
+bench::deck psrr $bench::temp [dict create range $range code $code] "$body\n$control"
+bench::run psrr
+
+# differential gain in dB at 100 kHz
+proc at_100k {name {pos v(outp)} {neg v(outn)}} {
+    lassign [gazalf::diff_gain_db [file join $bench::dir $name.raw] $pos $neg] freqs gain
+    if {[llength $freqs] == 1} {
+        if {abs([lindex $freqs 0] / 100e3 - 1.0) > 1e-9} {
+            error "psrr: $name.raw holds [lindex $freqs 0] Hz, not 100 kHz"
+        }
+        return [lindex $gain 0]
+    }
+    gazalf::interp $freqs $gain 100e3 -logx
+}
+
 gazalf::figure trim_code $code
-gazalf::figure gain_100k_db $gain_100k
-gazalf::figure supply_gain_100k_db $supply_100k
-gazalf::figure psrr_db [expr {$gain_100k - $supply_100k}]
+foreach setting {0 7} suffix {{} _g7} {
+    set gain [at_100k input_g$setting]
+    set supply [at_100k supply_g$setting]
+    set stage3 [at_100k input_g$setting v(xdut.o3p) v(xdut.o3n)]
+    set supply3 [at_100k supply_g$setting v(xdut.o3p) v(xdut.o3n)]
+    gazalf::figure gain${suffix}_100k_db $gain
+    gazalf::figure supply_gain${suffix}_100k_db $supply
+    gazalf::figure psrr${suffix}_db [expr {$gain - $supply}]
+    gazalf::figure supply_gain_stage3${suffix}_db $supply3
+    gazalf::figure psrr_stage3${suffix}_db [expr {$stage3 - $supply3}]
+}
