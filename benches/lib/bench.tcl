@@ -121,10 +121,21 @@ proc bench::fnom {range} {
     expr {$range ? 500e3 : 100e3}
 }
 
-# Control lines of one AC run of the differential response, written to NAME.raw.
-proc bench::ac_lines {name} {
+# Control lines of one AC run of the differential response, written to
+# NAME.raw. 1 MHz lies above every cutoff that a code reaches in either range
+# (at most 1.6 times the nominal). ngspice spreads a sweep's points evenly
+# between its ends, so both ends lie on decades, to keep the points of the
+# sweep from 10 Hz to 10 MHz.
+proc bench::ac_lines {name {start 10}} {
     variable dir
-    return "ac dec 100 10 10meg\nwrite [file join $dir $name.raw] v(outp) v(outn)\n"
+    return "ac dec 100 $start 1meg\nwrite [file join $dir $name.raw] v(outp) v(outn)\n"
+}
+
+# Control lines of a run read for its cutoff alone. Its start, the decade two
+# and a half decades under the nominal cutoff, moved no cutoff by more than
+# 5e-5 % from that of a sweep from 10 Hz.
+proc bench::cutoff_lines {name range} {
+    ac_lines $name [expr {10 ** int(floor(log10([fnom $range]) - 2.5))}]
 }
 
 proc bench::signal_lines {} {
@@ -136,11 +147,16 @@ Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 
 }
 }
 
-# Cutoff at every code, one ngspice run; returns the list of 16 cutoffs.
+# Cutoff at every code, one ngspice run. The code pins' sources are set as the
+# parameter code sets them in the fixture, so no reset parses the deck again.
 proc bench::code_sweep {name range temp} {
+    variable vdd
     set control ".control\nsave outp outn\n"
     for {set code 0} {$code < 16} {incr code} {
-        append control "alterparam code=$code\nreset\n" [ac_lines ${name}_c$code]
+        foreach bit [split [format %04b $code] {}] pin {3 2 1 0} {
+            append control "alter vc$pin dc = [expr {$bit * $vdd}]\n"
+        }
+        append control [cutoff_lines ${name}_c$code $range]
     }
     append control "echo bench_done\n.endc"
     deck $name $temp [dict create range $range code 8] "[signal_lines]\n$control"
@@ -168,7 +184,7 @@ proc bench::trim_search {} {
 # The cutoff of one code at 27 C in the high range, from a run of its own
 proc bench::probe_cutoff {code} {
     set name probe_c$code
-    deck $name 27 [dict create range 1 code $code] "[signal_lines]\n.control\nsave outp outn\n[ac_lines $name]echo bench_done\n.endc"
+    deck $name 27 [dict create range 1 code $code] "[signal_lines]\n.control\nsave outp outn\n[cutoff_lines $name 1]echo bench_done\n.endc"
     run $name
     lassign [gain_db $name.raw] freqs gain
     gazalf::f3db $freqs $gain
