@@ -98,6 +98,12 @@ cases and the whole sign-off of both configurations:
 
     make test
 
+`.ci/run` runs it on a clean tree and ends by printing its wall time and its
+CPU time (user and system, with every process it started). After a sign-off
+run, `make ci-time` records the runs and seconds of each bench in
+doc/results/ci_time.rst, read from the run folders under
+build/signoff/gazalf/spec.
+
 Both draw stage 1 first: `make layout` writes build/layout/biquad_q1932.gds
 from layout/biquad_q1932.tcl, `make lvs-netlist` its schematic for LVS (no
 wire loads, its OTA included), and `make extract` the extraction that every
@@ -112,7 +118,7 @@ stages to build/model. `make sweep-codes` runs all 16 codes in both ranges
 on the model at tt, slow and fast, and records the table
 doc/results/sweep_codes.rst and the plot doc/plots/codes.png.
 `make sweep-psrr` runs the PSRR from 1 kHz to 10 MHz on the transistors at
-the typical corner and records doc/results/sweep_psrr.rst and
+the typical corner (the psrr bench of the sign-off reads 100 kHz alone) and records doc/results/sweep_psrr.rst and
 doc/plots/psrr.png. `make sim-vga` runs the response at the eight gain
 settings at tt and records doc/results/vga_gain.rst and doc/plots/vga.png.
 `make range-change` switches the range pin both ways with a tone running at
@@ -141,7 +147,7 @@ uses and runs `make test`.
 | model/ | the Verilog-A OTA, tune PMOS and tune gate, the model's top cell with the VGA, and the script that writes its stages |
 | layout/ | the Magic script that draws biquad_q1932, its KLayout helpers, the finger merge of its extraction and the rule script |
 | benches/ | ngspice testbenches, the Tcl command benches and the sweep configurations |
-| tcl/gazalf/ | measurement helpers (raw files, crossings, THD, noise, phase margin, trim search, the model's block-run readings) |
+| tcl/gazalf/ | measurement helpers (raw files, crossings, THD, noise, phase margin, trim search, the model's block-run readings, start points, run times) |
 | tests/ | tcltest cases of the helpers, the rule script's cases, their input decks and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, one note for each design failure, plots, recorded sweeps |
@@ -156,4 +162,10 @@ doc/results/sweep_psrr.rst, doc/results/vga_gain.rst and
 doc/results/range_change.rst are written by benches/plot_codes.tcl,
 benches/plot_psrr.tcl, benches/plot_vga.tcl and
 benches/record_range_change.tcl, and name the command and commit that made
-them.
+them. The upper part of doc/results/ci_time.rst is written by
+benches/ci_time.tcl, which keeps the part below it as it is.
+
+The plain decks thd, vga and stab solve their operating point once and then
+source themselves again with it as .nodeset, through benches/lib/restart.tcl
+(ngspice's shell command). The command benches do the same through
+bench::start_point.
