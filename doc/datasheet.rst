@@ -301,10 +301,31 @@ signoff/pending.
 The PSRR fell when the VGA came in. Mismatch sample 1 at tt now reads
 61.6 dB, flat from 1 kHz to 100 kHz in the 500 kHz range, where the record
 of commit ee4039d, before the VGA and the re-scaling of stages 2 and 3, read
-82.4 to 83.0 dB (doc/results/sweep_psrr.rst holds the new record). Which
-block's mismatch carries the supply into the differential output was not
-broken down. The worst of the row's 72 samples, 55.5 dB, still meets the
-55 dB stretch.
+82.4 to 83.0 dB (doc/results/sweep_psrr.rst holds the new record). The
+worst of the row's 72 samples, 55.5 dB, still meets the 55 dB stretch.
+
+The psrr bench also reads stage 3's output (o3p, o3n) and runs gain setting 7
+beside setting 0. Over the same 72 samples (``signoff sim
+signoff/gazalf.toml thd stab vga psrr trim -j 4`` on commit 3a349ec, whose
+circuits are those of c9541f4), the supply reaches stage 3's output at
+-60.3 dB at most, a PSRR there of 67.0 dB or more, while it reaches the
+filter's output at -49.9 dB. Most of the supply in the output therefore
+enters in the VGA. At setting 7 the output takes the supply at -32.9 dB at
+most against 30 dB of gain, a PSRR of 59.4 dB or more, so setting 0, which
+the row reads, is the worse of the two.
+
+.. list-table:: PSRR at 100 kHz over the 72 samples, worst case (psrr bench, commit 3a349ec)
+   :header-rows: 1
+
+   * - Output
+     - Setting 0
+     - Setting 7
+   * - Filter (outp, outn)
+     - 55.5 dB (fast, 100 kHz, sample 1)
+     - 59.4 dB (fast, 100 kHz, sample 1)
+   * - Stage 3 (o3p, o3n)
+     - 67.0 dB (slow, 100 kHz, sample 1)
+     - 67.0 dB (slow, 100 kHz, sample 1)
 
 Supply current by block
 ~~~~~~~~~~~~~~~~~~~~~~~
