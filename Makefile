@@ -10,7 +10,7 @@ LEAVES := ota bias tune_dac tune_servo range_driver vga
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 
-.PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change vga-alone sampling gain-change sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings clean
+.PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change vga-alone sampling gain-change sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings ci-time clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -96,9 +96,9 @@ sim-tt: netlist model layout lvs-netlist extract
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)$(shell git diff --quiet HEAD -- . ':!doc' 2>/dev/null || echo +changes)
 
 # PSRR from 1 kHz to 10 MHz at the typical corner, at the trimmed code,
-# recorded in doc/results
+# recorded in doc/results; the psrr bench sweeps only when asked to
 sweep-psrr: netlist model layout lvs-netlist extract
-	signoff sim $(CONFIG) psrr --corner tt
+	GAZALF_PSRR_SWEEP=1 signoff sim $(CONFIG) psrr --corner tt
 	GAZALF_COMMIT=$(COMMIT) tclsh benches/plot_psrr.tcl build/signoff/gazalf.sim.psrr/spec/psrr doc/plots/psrr.png \
 	  doc/results/sweep_psrr.rst "make sweep-psrr"
 
@@ -149,6 +149,12 @@ gain-change: netlist model layout lvs-netlist extract
 	  $(SIM_JOBS) --out $(RUNS)/gain_change
 	GAZALF_COMMIT=$(COMMIT) tclsh benches/record_gain_change.tcl $(RUNS)/gain_change/spec/gain_change \
 	  doc/results/gain_change.rst "make gain-change"
+# seconds and runs of each bench of the last sign-off run, recorded in
+# doc/results; CI_TIME_RUNS and CI_TIME_COMMAND name another run
+CI_TIME_RUNS ?= build/signoff/gazalf/spec
+CI_TIME_COMMAND ?= signoff run $(CONFIG)
+ci-time:
+	GAZALF_COMMIT=$(COMMIT) tclsh benches/ci_time.tcl $(CI_TIME_RUNS) doc/results/ci_time.rst "$(CI_TIME_COMMAND)"
 
 # trim, stab and op at the crossings of the corners, outside CI
 CROSSINGS := ff_3v0_hot,ss_3v0_cold_fast_passives,ff_3v6_hot_slow_passives,sf,fs
