@@ -51,4 +51,5 @@ foreach {name stage outp outn} {
 single_loops {
     c1 c1 cmo1 pm_cm_deg  c2 c2 cmo2 pm_cm_deg  c3 c3 cmo3 pm_cm_deg
     c4 c4 cmo4 pm_cm_deg  c4_g7 c4 cmo4 pm_cm_deg
+    c4a c4a cmo4a pm_cm_deg  c4a_g7 c4a cmo4a pm_cm_deg
 }

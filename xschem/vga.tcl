@@ -56,7 +56,7 @@ section "input pair, cascoded" {
     M MIN nmos dinn sn   tail vss 200 0.45 20 "same as MIP"
     M MXP nmos x1n ncin dinp vss 100 0.45 10 "cascode holds the pair's drain against the fold"
     M MXN nmos x1p ncin dinn vss 100 0.45 10 "same as MXP"
-    M MT  nmos tail ib   vss vss 32 2 8 "8 ib tail, 1 ib of it through MD"
+    M MT  nmos tail ib   vss vss 128 8 16 "8 ib tail, 1 ib of it through MD; long, so the output common mode that reaches the pair through Rf moves little current"
 }
 
 section "first-stage output" {
