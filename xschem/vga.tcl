@@ -21,11 +21,12 @@ proc section {title devices} {
     lappend ::sections $title [uplevel 1 [list subst $devices]]
 }
 
-# gain code and the eight feedback ratios. Rf(0) is 39.5 k; Rin is 1.79%
-# above it, 0.155 dB, which centres the whole between the gain limits over
-# the corners with mismatch (the filter alone runs 0.125 dB high at tt).
+# gain code and the eight feedback ratios. Rf(0) is 39.5 k; Rin is 1.62%
+# above it, 0.139 dB, which centres the whole between the gain limits over
+# the corners at mid code, with mismatch (the filter alone runs 0.125 dB
+# high at tt).
 set rin 39536.0
-set scale 1.01794
+set scale 1.01618
 set ratios {}
 for {set k 0} {$k < 8} {incr k} {
     lappend ratios [expr {10.0 ** (3.0 * $k / 20.0)}]

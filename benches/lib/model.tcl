@@ -5,16 +5,28 @@ namespace eval model {
     variable vga {4 vga}
 }
 
-# A deck of the blocks alone: header, cells, supply, reference and bias cell
+# A deck of the blocks alone: header, cells, supply, reference and bias cell.
+# Its operating point is solved once in a deck of its own and given to the
+# real deck as .nodeset: every analysis solves its operating point again, and
+# with the VGA's two-stage OTA a later one could fail in every stepping method
+# and leave the AC runs on no operating point at all.
 proc model::block_deck {name body control} {
     set text "* $name\n[bench::header $bench::temp]\n.include $::env(SIGNOFF_NETLIST)\n"
     append text ".param vdd=$bench::vdd vref=$bench::vref\n"
     append text "Vdd vdd 0 {vdd}\nVref vref 0 {vref}\nXbias vref vcm ib1 ib2 ib3 ib4 ib5 bl bl vdd 0 bias\n"
-    append text $body "\n.control\n" $control "echo bench_done\n.endc\n.end\n"
+    append text $body \n
+    set nodes [file join $bench::dir ${name}_nodes.txt]
+    write_deck ${name}_start "$text.control\nop\nprint all > $nodes\necho bench_done\n.endc\n.end\n"
+    bench::run ${name}_start
+    set nodesets [gazalf::nodesets [bench::read_file $nodes] 20]
+    write_deck $name "$text[join $nodesets \n]\n.control\n${control}echo bench_done\n.endc\n.end\n"
+    bench::run $name
+}
+
+proc model::write_deck {name text} {
     set f [open [file join $bench::dir $name.sp] w]
     puts $f $text
     close $f
-    bench::run $name
 }
 
 proc model::load {name {pattern AC*}} {
