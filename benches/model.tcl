@@ -39,11 +39,21 @@ proc in_place {raw core label} {
 # transistors at code 8, then the gain at a tenth of the cutoff at every setting
 set ftenth [expr {[bench::fnom $range] / 10.0}]
 set saves [concat {*}[stage_nodes xdut.xcore.]]
-set control ".control\nsave [join $saves]\nac dec 50 10 1g\n"
+# Each setting sources the deck again from its own operating point, with the
+# VGA's decoder set for that setting, and drives the gain pins' sources, so
+# no setting solves its operating point from scratch.
+set deck [file join $bench::dir filter.sp]
+set nodes [file join $bench::dir filter_nodes.txt]
+set control ".control\nop\nprint all > $nodes\nsave [join $saves]\nac dec 50 10 1g\n"
 append control "write [file join $bench::dir filter.raw] [join [lmap node $saves {string cat v($node)}]]\n"
 foreach setting $settings {
-    append control "alterparam gain=$setting\nreset\nac lin 1 $ftenth $ftenth\n"
-    append control "write [file join $bench::dir filter_g$setting.raw] v(outp) v(outn)\n"
+    set restart [file join $bench::dir filter_g$setting.sp]
+    append control "shell tclsh [file join $bench::root benches lib restart.tcl] $deck $nodes $restart $setting $bench::vdd\n"
+    append control "source $restart\nsave outp outn\n"
+    foreach bit {2 1 0} {
+        append control "alter vg$bit dc = [expr {(($setting >> $bit) & 1) * $bench::vdd}]\n"
+    }
+    append control "ac lin 1 $ftenth $ftenth\nwrite [file join $bench::dir filter_g$setting.raw] v(outp) v(outn)\n"
 }
 append control "echo bench_done\n.endc"
 bench::deck filter $bench::temp [dict create range $range code 8] "[bench::signal_lines]\n$control"

@@ -13,12 +13,10 @@ if {[info exists env(GAZALF_PSRR_SWEEP)] && $env(GAZALF_PSRR_SWEEP)} {
     set analysis "ac lin 1 100k 100k"
 }
 
-# One deck: the input's and the supply's AC levels and the gain pins' sources
-# are altered between its four runs, so no reset parses it again.
-proc gain_pins {level} {
-    join [lmap pin {2 1 0} {string cat "alter vg$pin dc = " $level}] \n
-}
-
+# One deck a gain setting, with the input's and the supply's AC levels altered
+# between its two runs, so no reset parses it again. The deck of setting 7
+# starts from the start point with the VGA's decoder set for setting 7, since
+# Newton from the decoder's setting-0 state fell into gmin stepping.
 proc run_lines {name} {
     global analysis
     set raw [file join $bench::dir $name.raw]
@@ -26,14 +24,24 @@ proc run_lines {name} {
 }
 
 set body [string map [list {Vdd vdd 0 {vdd}} {Vdd vdd 0 DC {vdd} AC 0}] [bench::signal_lines]]
-set control [join [list .control "save outp outn xdut.o3p xdut.o3n" \
-    [run_lines input_g0] \
-    [gain_pins $bench::vdd] [run_lines input_g7] \
-    "alter vsp acmag = 0\nalter vsn acmag = 0\nalter vdd acmag = 1" [run_lines supply_g7] \
-    [gain_pins 0] [run_lines supply_g0] \
-    "echo bench_done" .endc] \n]
-bench::deck psrr $bench::temp [dict create range $range code $code] "$body\n$control"
-bench::run psrr
+set start $bench::nodeset
+foreach setting {0 7} {
+    if {$setting} {
+        set lines [gazalf::gain_nodesets [lrange [split [string trim [bench::read_file $start]] \n] 1 end] \
+            $setting $bench::vdd]
+        set bench::nodeset [file join $bench::dir start_g$setting.spice]
+        set f [open $bench::nodeset w]
+        puts $f "* start point of this case at gain setting $setting, written by psrr.tcl\n[join $lines \n]"
+        close $f
+    }
+    set control [join [list .control "save outp outn xdut.o3p xdut.o3n" \
+        [run_lines input_g$setting] \
+        "alter vsp acmag = 0\nalter vsn acmag = 0\nalter vdd acmag = 1" [run_lines supply_g$setting] \
+        "echo bench_done" .endc] \n]
+    bench::deck psrr_g$setting $bench::temp [dict create range $range code $code gain $setting] "$body\n$control"
+    bench::run psrr_g$setting
+}
+set bench::nodeset $start
 
 # differential gain in dB at 100 kHz
 proc at_100k {name {pos v(outp)} {neg v(outn)}} {

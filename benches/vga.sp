@@ -8,20 +8,22 @@ Vsn sn 0 DC 1.65 AC -0.5
 Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 vdd 0 gazalf
 
 .control
-* The operating point is found once from scratch, and the deck is sourced
-* again with it as .nodeset, so the eight runs below start from it. signoff
+* The operating point is found once from scratch, at setting 0. signoff
 * names its copy of this deck run.sp.
 op
 print all > start_nodes.txt
-shell tclsh $ROOT/benches/lib/restart.tcl run.sp start_nodes.txt restart.sp
-source restart.sp
 
-* Each setting drives the gain pins' sources as the parameter gain does in
-* the fixture, which needs no reset and so no second parse of the deck. The
-* sweep ends at 1 MHz, above every cutoff, and on a decade, so that its points
-* are those of the sweep to 10 MHz (ngspice spreads them between the ends).
-save outp outn xdut.o3p xdut.o3n xdut.xcore.sump xdut.xcore.sumn
+* Each setting sources the circuit again with the start point's decoder set
+* for that setting: a start point left at setting 0 sent Newton into gmin
+* stepping at most settings of a mismatch sample, some 2000 iterations each.
+* The gain pins' sources are then driven as the parameter gain drives them in
+* the fixture. The sweep ends at 1 MHz, above every cutoff, and on a decade,
+* so that its points are those of the sweep to 10 MHz (ngspice spreads them
+* between the ends).
 foreach setting 0 1 2 3 4 5 6 7
+  shell tclsh $ROOT/benches/lib/restart.tcl run.sp start_nodes.txt restart_g{$setting}.sp $setting $&supply
+  source restart_g{$setting}.sp
+  save outp outn xdut.o3p xdut.o3n xdut.xcore.sump xdut.xcore.sumn
   let level2 = floor($setting / 4) * supply
   let level1 = (floor($setting / 2) - 2 * floor($setting / 4)) * supply
   let level0 = ($setting - 2 * floor($setting / 2)) * supply

@@ -10,8 +10,12 @@ which ran its benches at the corners and crossings, with mismatch samples and
 operating-point decks. M1 and M2 came from a review of the plan for the gain
 steps, before the VGA was designed; M3 to M5 of that review belong to the
 offset calibration, which is not built yet, and stand in signoff/pending.
-Figures named as of a run come from the CI run of commit c9541f4 unless
-another run is named.
+V1 to V6 came from a review of the first VGA, with its supply split by block
+and its outputs run onto an ADC's sampling network, and P1 to P5 from a
+review of the plan for the drawn macro and power-down, of which only P3 is
+covered yet. Figures of M1 and M2 come from the CI run of commit c9541f4,
+and figures of V1 to V6 and P3 from the CI run of @CI@, unless another run
+is named.
 
 .. list-table::
    :header-rows: 1
@@ -224,3 +228,77 @@ another run is named.
      - trim (gain_trimmed_min) at every corner, and the model bench's
        ota_gain_in_place_23, whose stage 3 figure is read with the VGA in
        place (60.7 worst, stage 2 at fast)
+   * - V1
+     - tt, setting 0, one mismatch draw: supply to differential output
+       -62.9 dB at 1 kHz against -75.3 dB at stage 3's output. The VGA's
+       pair had no cascode and its cascode bias hung on vdd, so the pair's
+       drains followed vdd.
+     - High
+     - The VGA's pair is cascoded (MXP, MXN) with their gates on a diode
+       from the tail, so its drains follow its source. The PSRR at 100 kHz
+       is @PSRR@ dB at worst (@PSRRWHERE@), against 55.5 dB before.
+     - psrr at every corner with 12 mismatch samples, at settings 0 and 7,
+       with stage 3's figure beside the filter's, and the project's row
+       psrr_with_vga (65 dB)
+   * - V2
+     - The whole spanned 8.779 to 9.452 dB, 0.048 dB from the limit at slow,
+       500 kHz, and the VGA's loop gain of about 29 moved its gain 0.16 dB
+       over the corners in the filter's direction.
+     - High
+     - A second stage with Miller compensation and one common-mode loop a
+       stage (failure notes on the two-stage VGA's operating point, its
+       Miller zero, its first-stage headroom and the first-stage loop read
+       as positive). The loop gain at DC is @LOOP@ or more, so the gain is a
+       ratio of rppd resistors, and Rin sits 1.62% above Rf(0) to centre the
+       whole. The gain spans @GMIN@ to @GMAX@ dB at mid code and vga_gain is
+       @VGAGAIN@ dB. With mismatch the margin is 0.13 dB at mid code and
+       0.05 dB at the trimmed code, short of the 0.15 dB aimed at, which
+       the filter's own spread prevents (failure note on the gain margin
+       with mismatch; signoff/pending).
+     - ac, trim and vga at every corner (gain_min, gain_max,
+       gain_trimmed_min, gain_trimmed_max, vga_gain, vga_loop_gain), the
+       project's row vga_gain_centred (0.3 dB), and the three attempts of
+       the failure note
+   * - V3
+     - Setting 0, slow at 85 C and 3.0 V against fast at -40 C and 3.6 V:
+       the switches' share of Rf moved from 0.67% to 1.84%, 0.10 dB.
+     - Medium
+     - One switch a setting, each sized in proportion to 1/Rf(k), decoded
+       from the gain pins, and an always-on switch of the same share in
+       series with Rin. The share moves from @SHARELO@% to @SHAREHI@% and
+       the gain by @MOVE0@ dB at setting 0 and @MOVE7@ dB at setting 7.
+     - ``make vga-alone`` (doc/results/vga_alone.rst), the VGA alone at tt,
+       slow, fast, ss at 3.0 V and 85 C, and ff at 3.6 V and -40 C
+   * - V4
+     - Setting 7, 500 kHz, 2 pF per side through 100 Ohm, reset in hold,
+       1 MS/s: an error of about 10 LSB of 12 bits against a plain 2 pF
+       load, which a fitted sine showed to be a constant lag.
+     - Low
+     - None to the circuit: the sampled gain is within @KICKGAIN@ dB of the
+       plain load's, the delay @KICKDELAY@ ns at most, and THD and residual
+       move by no more than the fit resolves.
+     - ``make sampling`` (doc/results/sampling.rst), settings 0 and 7 in
+       both ranges at tt
+   * - V5
+     - The common-mode sense resistors fell to 0.90 MOhm at the fast
+       resistor corner, under the 1 MOhm planned.
+     - Low
+     - 1.15 MOhm at tt, 1.035 MOhm at the low resistor corner.
+     - The schematic (RSP, RSN) and vga_loop_gain
+   * - V6
+     - Settling after a gain change was never simulated, and the datasheet's
+       two cutoff-shift figures disagreed.
+     - Low
+     - A bench of the change from setting 0 to 7 and back with a tone
+       running; the datasheet quotes the cutoff shift of the vga bench
+       alone (@SHIFT@% at worst).
+     - ``make gain-change`` (doc/results/gain_change.rst) and
+       vga_cutoff_shift
+   * - P3
+     - CI took 133 CPU-minutes against 100 before any drawn block was added.
+     - High
+     - The decks start from their own operating point, the sweeps read
+       only the band of their figures, and psrr runs at 100 kHz alone.
+       CI took @CPU@ CPU-minutes with the repaired VGA.
+     - .ci/run prints its CPU time; doc/results/ci_time.rst gives the
+       seconds of each bench (make ci-time)

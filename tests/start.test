@@ -107,4 +107,45 @@ test restart-2.5 {missing node dump} -body {
     exec tclsh $script [file join $ladder restart.cir] [file join $ladder no_such_file.txt] [file join $ladder never.cir]
 } -returnCodes error -match glob -result {Error: restart: couldn't open*}
 
+# A start point of the VGA's decoder at setting 0: line 0 high, the other
+# lines low, every bit low, stack 0 pulled down and stack 3 up.
+set decoder {}
+foreach k {0 1 2 3 4 5 6 7} {
+    lappend decoder ".nodeset v(xdut.xcore.x4.d$k)=[expr {$k == 0 ? 3.3 : 0}]"
+    lappend decoder ".nodeset v(xdut.xcore.x4.d${k}b)=[expr {$k == 0 ? 0 : 3.3}]"
+}
+foreach b {0 1 2} {
+    lappend decoder ".nodeset v(xdut.xcore.x4.g${b}n)=3.3" ".nodeset v(xdut.xcore.x4.g${b}b)=0"
+}
+lappend decoder ".nodeset v(xdut.xcore.x4.n3a)=2.7" ".nodeset v(xdut.xcore.x4.n0a)=0" ".nodeset v(xdut.xcore.outp)=1.65"
+
+proc nodeset_value {lines node} {
+    foreach line $lines {
+        if {[regexp "^\\.nodeset v\\($node\\)=(\\S+)\$" $line -> value]} {
+            return $value
+        }
+    }
+    error "no $node"
+}
+
+test gain-1.1 {setting 6: its line high, line 0 low, bits 1 and 2 set} -body {
+    set lines [gazalf::gain_nodesets $decoder 6 3.0]
+    lmap node {d6 d6b d0 d0b g0n g0b g1n g1b g2n g2b} {nodeset_value $lines xdut.xcore.x4.$node}
+} -result {3.0 0 0 3.0 3.0 0 0 3.0 0 3.0}
+
+test gain-1.2 {the chosen stack low, another a threshold under its output, analog nodes kept} -body {
+    set lines [gazalf::gain_nodesets $decoder 3 3.3]
+    lmap node {xdut.xcore.x4.n3a xdut.xcore.x4.n0a xdut.xcore.outp} {
+        format %.3f [nodeset_value $lines $node]
+    }
+} -result {0.000 2.673 1.650}
+
+test gain-2.1 {a setting out of range fails} -body {
+    gazalf::gain_nodesets $decoder 8 3.3
+} -returnCodes error -match glob -result {*setting '8' is not 0 to 7*}
+
+test gain-2.2 {a start point without the decoder fails} -body {
+    gazalf::gain_nodesets [lrange $decoder 4 end] 1 3.3
+} -returnCodes error -match glob -result {*12 of the 16 decoder lines*}
+
 cleanupTests

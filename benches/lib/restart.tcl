@@ -1,5 +1,6 @@
 # Writes a deck's circuit again with the operating point of its op as .nodeset:
-# tclsh restart.tcl DECK NODES OUT, where NODES is what print all wrote.
+# tclsh restart.tcl DECK NODES OUT [SETTING SUPPLY], where NODES is what print
+# all wrote. With SETTING, the VGA's gain decoder starts at that setting.
 # A deck runs it through ngspice's shell command and then sources OUT.
 
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
@@ -15,11 +16,15 @@ proc read_text {path} {
 # ngspice goes on after a failed shell command, so the failure is printed as
 # an error line, which voids the run, and OUT is never written.
 if {[catch {
-    lassign $argv deck nodes out
-    if {[llength $argv] != 3} {
-        error "usage: restart.tcl DECK NODES OUT"
+    lassign $argv deck nodes out setting supply
+    if {[llength $argv] ni {3 5}} {
+        error "usage: restart.tcl DECK NODES OUT \[SETTING SUPPLY\]"
     }
-    set text [gazalf::restart_deck [read_text $deck] [gazalf::nodesets [read_text $nodes]]]
+    set lines [gazalf::nodesets [read_text $nodes]]
+    if {$setting ne {}} {
+        set lines [gazalf::gain_nodesets $lines $setting $supply]
+    }
+    set text [gazalf::restart_deck [read_text $deck] $lines]
     set channel [open $out w]
     puts $channel $text
     close $channel

@@ -3,7 +3,7 @@
 Settling after a gain change on transistors
 ===========================================
 
-Run: ``make gain-change`` on commit 7545ea3, 2026-12-25.
+Run: ``make gain-change`` on commit 821315b, 2026-12-25.
 
 The tt corner at code 8, with a tone at a fifth of the nominal cutoff of
 1.20 Vpp differential at setting 7 and 0.107 Vpp at setting 0 (500 kHz range).
@@ -22,7 +22,7 @@ each direction.
 .. csv-table::
    :header: Range, Change, "Settling to 1%, zero crossing (ns)", "Settling to 1%, peak (ns)", Largest glitch (mV), Common-mode excursion (mV), Common-mode settling to 1 mV (ns)
 
-   100 kHz, 0 to 7, 0, 175, 0.68, 37.0, 76
-   100 kHz, 7 to 0, 0, 118, 0.38, 67.1, 109
-   500 kHz, 0 to 7, 0, 176, 3.55, 37.1, 75
-   500 kHz, 7 to 0, 35, 117, 1.82, 67.1, 109
+   100 kHz, 0 to 7, 0, 202, 0.75, 6.4, 244
+   100 kHz, 7 to 0, 0, 161, 0.30, 41.1, 238
+   500 kHz, 0 to 7, 0, 204, 3.74, 6.4, 240
+   500 kHz, 7 to 0, 8, 159, 1.48, 41.1, 238

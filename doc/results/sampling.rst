@@ -3,7 +3,7 @@
 Outputs sampled by a SAR ADC on transistors
 ===========================================
 
-Run: ``make sampling`` on commit 7545ea3, 2026-12-25.
+Run: ``make sampling`` on commit 821315b, 2026-12-25.
 
 The tt corner at code 8. Each output drives a sampling network of 100 Ohm and
 2 pF to ground. It tracks for the first 500 ns of every 1 us and is reset to
@@ -21,7 +21,7 @@ at the VGA's input (o3p, o3n), in the same run.
 .. csv-table::
    :header: Range, Setting, "Gain, plain (dB)", "Gain, ADC (dB)", Delay (ns), "THD, plain (dBc)", "THD, ADC (dBc)", "Residual, plain (uV)", "Residual, ADC (uV)", "VGA lag, plain (ns)", "VGA lag, ADC (ns)"
 
-   100 kHz, 0, 9.056, 9.056, 0.19, -82.2, -82.4, 0.01, 0.03, 16.6, 16.8
-   100 kHz, 7, 30.063, 30.064, 0.22, -92.3, -92.1, 0.09, 0.48, 38.5, 38.6
-   500 kHz, 0, 9.059, 9.059, 0.14, -80.8, -81.5, 0.04, 1.04, 16.6, 16.8
-   500 kHz, 7, 30.066, 30.066, 0.08, -85.1, -84.9, 0.40, 2.08, 38.5, 38.7
+   100 kHz, 0, 8.943, 8.943, 0.19, -85.6, -85.7, 0.01, 0.10, 22.1, 22.3
+   100 kHz, 7, 29.944, 29.944, 0.19, -122.5, -108.3, 0.01, 0.64, 71.1, 71.3
+   500 kHz, 0, 8.946, 8.946, 0.14, -88.8, -89.7, 0.00, 1.19, 22.1, 22.3
+   500 kHz, 7, 29.943, 29.943, 0.15, -115.7, -103.1, 0.02, 1.25, 71.2, 71.4

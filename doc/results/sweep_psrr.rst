@@ -3,7 +3,7 @@
 PSRR against frequency on transistors
 =====================================
 
-Run: ``make sweep-psrr`` on commit ba5f224, 2026-12-24.
+Run: ``make sweep-psrr`` on commit 821315b+changes, 2026-12-25.
 
 Differential PSRR at the tt corner and the code trimmed at 27 C, mismatch
 sample 1, with stage 1 from its extraction and the other blocks from their
@@ -12,5 +12,5 @@ schematics.
 .. csv-table::
    :header: Range, 1 kHz (dB), 10 kHz (dB), 100 kHz (dB), 1 MHz (dB), 10 MHz (dB)
 
-   500 kHz, 61.6, 61.6, 61.7, 22.3, -106.4
-   100 kHz, 61.6, 61.7, 55.9, -61.4, -123.6
+   500 kHz, 104.1, 104.1, 121.0, 29.3, -100.0
+   100 kHz, 104.0, 97.6, 65.7, -55.1, -124.7

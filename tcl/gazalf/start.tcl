@@ -58,3 +58,60 @@ proc ::gazalf::restart_deck {deck nodesets} {
     }
     join [concat $lines $nodesets .end] \n
 }
+
+# The .nodeset lines of a start point with the VGA's gain decoder (instance
+# x4) set for another gain setting. Its lines d0 to d7 are one-hot, d<k>b
+# their inverses, g<b>n and g<b>b the inverted and buffered bits. In the NAND
+# stack of line k (inputs of bits 2, 1 and 0 from the top, inner nodes n<k>a
+# and n<k>b), a node is low when the devices under it conduct, a threshold
+# under the output when those over it do, and near ground otherwise. A start
+# point taken at one setting and given as is at another holds the decoder in
+# the old state, and Newton then fails into gmin stepping.
+proc ::gazalf::gain_nodesets {lines setting vdd} {
+    if {![string is integer -strict $setting] || $setting < 0 || $setting > 7} {
+        error "gain_nodesets: setting '$setting' is not 0 to 7"
+    }
+    if {![is_finite $vdd] || $vdd <= 0} {
+        error "gain_nodesets: supply '$vdd' is not a positive number"
+    }
+    set pattern {^\.nodeset v\((\S*\.x4\.)(d([0-7])(b?)|g([012])([nb])|n([0-7])([ab]))\)=}
+    set found 0
+    set result {}
+    foreach line $lines {
+        if {![regexp $pattern $line -> path node line_k inverse bit polarity stack_k inner]} {
+            lappend result $line
+            continue
+        }
+        if {$line_k ne {}} {
+            incr found
+            set value [expr {($line_k == $setting) != ($inverse eq "b") ? $vdd : 0}]
+        } elseif {$bit ne {}} {
+            set value [expr {((($setting >> $bit) & 1) == 1) == ($polarity eq "b") ? $vdd : 0}]
+        } else {
+            # each input conducts where the setting's bit is the stack's
+            foreach b {2 1 0} {
+                set on($b) [expr {(($setting >> $b) & 1) == (($stack_k >> $b) & 1)}]
+            }
+            if {$inner eq "a"} {
+                set below [expr {$on(1) && $on(0)}]
+                set above $on(2)
+            } else {
+                set below $on(0)
+                set above [expr {$on(2) && $on(1)}]
+            }
+            set output [expr {$stack_k == $setting ? 0 : $vdd}]
+            if {$below} {
+                set value 0
+            } elseif {$above} {
+                set value [expr {0.81 * $output}]
+            } else {
+                set value 0
+            }
+        }
+        lappend result ".nodeset v($path$node)=$value"
+    }
+    if {$found != 16} {
+        error "gain_nodesets: $found of the 16 decoder lines of the VGA in the start point"
+    }
+    return $result
+}
