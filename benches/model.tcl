@@ -44,12 +44,19 @@ set saves [concat {*}[stage_nodes xdut.xcore.]]
 # no setting solves its operating point from scratch.
 set deck [file join $bench::dir filter.sp]
 set nodes [file join $bench::dir filter_nodes.txt]
-set control ".control\nop\nprint all > $nodes\nsave [join $saves]\nac dec 50 10 1g\n"
-append control "write [file join $bench::dir filter.raw] [join [lmap node $saves {string cat v($node)}]]\n"
+# The deck itself runs no analysis after its op: every analysis solves its
+# operating point again, and from scratch that failed in the planted OTA
+# fault at fast.
+set control ".control\nop\nprint all > $nodes\n"
 foreach setting $settings {
     set restart [file join $bench::dir filter_g$setting.sp]
     append control "shell tclsh [file join $bench::root benches lib restart.tcl] $deck $nodes $restart $setting $bench::vdd\n"
-    append control "source $restart\nsave outp outn\n"
+    append control "source $restart\n"
+    if {$setting == 0} {
+        append control "save [join $saves]\nac dec 50 10 1g\n"
+        append control "write [file join $bench::dir filter.raw] [join [lmap node $saves {string cat v($node)}]]\n"
+    }
+    append control "save outp outn\n"
     foreach bit {2 1 0} {
         append control "alter vg$bit dc = [expr {(($setting >> $bit) & 1) * $bench::vdd}]\n"
     }

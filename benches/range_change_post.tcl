@@ -10,22 +10,6 @@ proc differential {plot} {
     lmap p [gazalf::vec $plot v(outp)] n [gazalf::vec $plot v(outn)] {expr {$p - $n}}
 }
 
-# Points of a record from tfrom to tto, as two lists
-proc window {times values tfrom tto} {
-    set xs {}
-    set ys {}
-    foreach t $times v $values {
-        if {$t >= $tfrom && $t <= $tto} {
-            lappend xs $t
-            lappend ys $v
-        }
-    }
-    if {[llength $xs] < 2} {
-        error "window: fewer than two points from $tfrom to $tto s"
-    }
-    list $xs $ys
-}
-
 # Values of a record at the given ascending times, in one pass over both.
 # gazalf::interp checks the whole record on every call, far too slow here.
 proc resample {times xs ys} {
@@ -87,16 +71,16 @@ foreach {direction reference tswitch tstop} [list down range_low $tdown $tup up 
     set plot [load $reference]
     set reference_vd [differential $plot]
     set tstop [expr {min($tstop, [lindex [gazalf::vec $plot time] end])}]
-    lassign [window $times $vd $tswitch $tstop] xs ys
+    lassign [gazalf::window $times $vd $tswitch $tstop] xs ys
     set error [lmap a $ys b [resample $xs [gazalf::vec $plot time] $reference_vd] {expr {$a - $b}}]
     set what "the differential error after the $direction switch"
     gazalf::figure settle_${direction}_1pct_us [expr {[settling $xs $error 16e-3 $what] * 1e6}]
     gazalf::figure settle_${direction}_0p1pct_us [expr {[settling $xs $error 1.6e-3 $what] * 1e6}]
     gazalf::figure err_${direction}_max_mv [expr {[largest $error] * 1e3}]
 
-    lassign [window $times $cm [expr {$tswitch - 10e-6}] $tswitch] - before
+    lassign [gazalf::window $times $cm [expr {$tswitch - 10e-6}] $tswitch] - before
     set before [expr {[tcl::mathop::+ {*}$before] / [llength $before]}]
-    lassign [window $times $cm $tswitch $tstop] xs ys
+    lassign [gazalf::window $times $cm $tswitch $tstop] xs ys
     set excursion [lmap v $ys {expr {$v - $before}}]
     set what "the common mode after the $direction switch"
     gazalf::figure cm_${direction}_max_mv [expr {[largest $excursion] * 1e3}]
@@ -105,5 +89,5 @@ foreach {direction reference tswitch tstop} [list down range_low $tdown $tup up 
 
 # tone size over the last period of the 500 kHz reference
 set period 100e-6
-lassign [window [gazalf::vec $plot time] $reference_vd [expr {$tend - $period}] $tend] - ys
+lassign [gazalf::window [gazalf::vec $plot time] $reference_vd [expr {$tend - $period}] $tend] - ys
 gazalf::figure vout_vpp [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
