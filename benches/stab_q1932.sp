@@ -19,7 +19,7 @@ Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 
 + o1p f1p o1n f1n cmo1 cmi1
 + o2p o2p o2n o2n cm2 cm2
 + o3p o3p o3n o3n cm3 cm3
-+ outp outn cm4 cm4
++ outp outn cm4 cm4 cm4a cm4a
 + bl bl sl sl vl vl ll ll gazalf_open
 
 * Each probe is a 0 V source from the driving side to the driven side and a
