@@ -69,7 +69,7 @@ and at the fast corner code 0. With mismatch, the slowest of six samples at
 the slow corner (-18.6% untrimmed) takes code 14, with code 15 still above
 it, and the fastest at the fast corner (+27.9%) code 0, with no code left
 below it. Every sample trims to within 5.3% of nominal from -40 to 85 C (CI
-run of c9541f4).
+run of 86c5878).
 
 How far a part may be from nominal and still trim follows from the span. At
 27 C, a part whose code 8 cutoff lies from -20.2% to +26.5% of nominal
@@ -106,10 +106,13 @@ different source resistance moves the gain and the Q of stage 1, and a
 buffered source needs 1 kOhm in series on each side. The VGA's outputs drive
 a SAR ADC's sampling capacitor of up to 2 pF per side.
 
-The gain pins may change at any time. A change moves the switch tree at the
-VGA's summing node to another feedback resistor and leaves the filter as it
-is; the cutoff stays within 0.04% of its value at setting 0 at every
-setting (vga bench, CI run of c9541f4). The settling after a gain change was not simulated.
+The gain pins may change at any time. A change closes another switch at the
+VGA's summing node, onto another feedback resistor, and leaves the filter as
+it is. With a tone running, the output is within 1% of its new amplitude
+about 200 ns after the pin edge, and its common mode within 1 mV after
+about 240 ns (``make gain-change`` on commit 821315b, record
+doc/results/gain_change.rst). Calibrate the offset again after a change,
+because the VGA's own offset is multiplied by its noise gain.
 
 The trim is done once, at 27 C, in the 500 kHz range:
 
@@ -160,8 +163,8 @@ samples after switching down and 3 us after switching up.
 Characteristics
 ---------------
 
-All figures in this table come from the CI run of commit c9541f4 on
-2026-12-24 (``.ci/run`` on a clean clone, ``signoff run`` over the tt, slow
+All figures in this table come from the CI run of commit 86c5878 on
+2026-12-25 (``.ci/run`` on a clean clone, ``signoff run`` over the tt, slow
 and fast corners). The transistor rows simulate stage 1 from its extraction,
 and stages 2 and 3, the VGA and the references from their schematics, with
 junction areas and estimated wire loads. The rows marked Model come from the
@@ -183,19 +186,19 @@ signoff/pending.
      - Over corners (where)
    * - Passband gain, 10 Hz to half the cutoff, code 8
      - 8.5 to 9.5 dB
-     - 9.06 to 9.12 dB
-     - 8.78 (fast, 100 kHz) to 9.45 dB (slow, 500 kHz)
+     - 8.95 to 9.00 dB
+     - 8.71 (fast, 100 kHz) to 9.26 dB (slow, 500 kHz)
    * - Passband gain at the trimmed code, -40 to 85 C
      - 8.5 to 9.5 dB
-     - 8.93 to 9.27 dB
-     - 8.66 (fast, 500 kHz) to 9.36 dB (slow, 100 kHz)
+     - 8.84 to 9.13 dB
+     - 8.59 (fast, 500 kHz) to 9.17 dB (slow, 100 kHz)
    * - Cutoff at code 8, 27 C
      - none
-     - 101.1 kHz, 506.6 kHz
+     - 101.1 kHz, 506.5 kHz
      - -16.9% (slow, 100 kHz) to +25.4% (fast, 500 kHz) of nominal
    * - Cutoff at code 0 and code 15, 27 C
      -
-     - 80.0 and 125.5 kHz, 400.4 and 634.5 kHz
+     - 80.0 and 125.5 kHz, 400.3 and 634.3 kHz
      -
    * - Cutoff step between adjacent codes
      - at least 0.1%
@@ -215,40 +218,40 @@ signoff/pending.
      - lowest: 100.0 / 97.6 / 95.3 kHz (slow, -4.7% at 85 C); highest: 105.2 / 102.2 / 99.6 kHz (fast, sample 2, +5.2% at -40 C)
    * - Cutoff at the trimmed code, -40 / 27 / 85 C, 500 kHz range
      -
-     - 518.1 / 506.6 / 495.8 kHz
-     - lowest: 503.9 / 492.5 / 481.5 kHz (slow, -3.7% at 85 C); highest: 526.3 / 510.9 / 498.1 kHz (fast, sample 2, +5.3% at -40 C)
+     - 518.0 / 506.5 / 495.7 kHz
+     - lowest: 503.8 / 492.4 / 481.4 kHz (slow, -3.7% at 85 C); highest: 526.2 / 510.8 / 498.1 kHz (fast, sample 2, +5.2% at -40 C)
    * - Stopband attenuation at four times the nominal cutoff, code 8
      - at least 60 dB
      - 71.8 dB
      - 61.6 dB (fast, 100 kHz)
    * - Differential PSRR at 100 kHz, 12 mismatch samples
      - at least 45 dB (55 dB stretch)
-     - 55.9 to 83.3 dB
-     - 55.5 dB (fast, 100 kHz, sample 1)
+     - 65.7 to 121.0 dB
+     - 65.3 dB (slow, 100 kHz, sample 1)
    * - THD at 1.6 Vpp differential output, tone at a fifth of the cutoff, codes 0, 8 and 15
      - at most -60 dBc (-70 dBc stretch)
-     - -80.7 dBc (code 8, 100 kHz)
-     - -74.6 dBc (fast, code 15, 500 kHz)
+     - -78.7 dBc (code 15, 500 kHz)
+     - -75.9 dBc (slow, code 8, 100 kHz)
    * - THD at code 0, slow corner, six mismatch samples
      - at most -60 dBc
      -
-     - -64.9 dBc (500 kHz, sample 6)
+     - -64.8 dBc (500 kHz, sample 5)
    * - Input-referred noise, 10 Hz to the cutoff, 85 C
      - at most 60 uVrms
-     - 28.3 uV (100 kHz), 51.1 uV (500 kHz)
-     - 52.4 uV (fast, 500 kHz)
+     - 28.7 uV (100 kHz), 51.4 uV (500 kHz)
+     - 52.7 uV (fast, 500 kHz)
    * - Supply current
      - at most 5 mA (tt)
-     - 4.66 mA
+     - 4.65 mA
      -
    * - Output common mode
      - 1.6 to 1.7 V
-     - 1.649 V
-     - 1.648 (fast) to 1.650 V (slow)
+     - 1.644 V
+     - 1.643 (slow) to 1.645 V (fast)
    * - Output common mode after a 10 us or 1 ms supply ramp
      - 1.6 to 1.7 V
      - 1.650 V
-     - 1.6485 V (slow)
+     - 1.6485 V (slow, 10 us ramp)
    * - Saturation margin of every device meant to be saturated, codes 0, 8, 15
      - at least 0.1 V
      - 0.136 V
@@ -256,82 +259,78 @@ signoff/pending.
    * - Phase margin, differential loops of the biquads and the VGA at settings 0 and 7
      - at least 45 deg
      - 61.9 deg (stage 3, 100 kHz)
-     - 61.9 deg (slow, stage 3, 100 kHz)
-   * - Phase margin, common-mode loops
+     - 61.8 deg (slow, stage 3, 100 kHz)
+   * - Phase margin, common-mode loops, the VGA's two included
      - at least 45 deg
-     - 82.2 deg
-     - 81.3 deg (fast, stage 3, 500 kHz)
+     - 82.1 deg
+     - 81.1 deg (fast, stage 3, 500 kHz)
    * - Phase margin, V-to-I, tune servo and level loops at codes 0, 8 and 15
      - at least 45 deg
      - 67.9 deg (servo, code 0)
      - 67.9 deg (tt)
    * - VGA: gain against 9 + 3k dB, DC to half the cutoff, every setting
-     - at most 0.5 dB
-     - 0.08 (100 kHz), 0.12 dB (500 kHz)
-     - 0.45 dB (slow, 500 kHz, setting 0)
+     - at most 0.5 dB (0.3 dB, own row)
+     - 0.057 dB
+     - 0.293 dB (fast, 100 kHz, setting 0)
    * - VGA: step against 3 dB at a tenth of the cutoff, six mismatch samples
      - at most 0.2 dB
-     - 0.0006 dB without mismatch, 0.055 dB (500 kHz, sample 4)
-     - 0.061 dB (fast, 500 kHz, sample 4)
+     - 0.001 dB without mismatch, 0.032 dB (500 kHz, sample 2)
+     - 0.032 dB (slow, 500 kHz, sample 2)
    * - VGA: cutoff at any setting against setting 0
      - at most 2%
-     - 0.015%
-     - 0.031% (fast, 500 kHz)
+     - 0.006% (100 kHz), 0.28% (500 kHz)
+     - 0.31% (fast, 500 kHz)
    * - THD at 1.6 Vpp differential output, gain setting 7, code 8
      - at most -60 dBc
-     - -92.6 (100 kHz), -85.3 dBc (500 kHz)
-     - -79.4 dBc (slow, 500 kHz)
+     - -119.9 (100 kHz), -116.0 dBc (500 kHz)
+     - -108.8 dBc (slow, 500 kHz)
    * - VGA: loop gain at DC in place, settings 0 and 7
      - at least 20
-     - 29.6 (setting 0), 35.8 (setting 7)
-     - 25.8 (fast, setting 0)
+     - 2310
+     - 1653 (fast, setting 0)
+   * - PSRR with the VGA, 12 mismatch samples (own row)
+     - at least 65 dB
+     - 65.7 dB (100 kHz, sample 1)
+     - 65.3 dB (slow, 100 kHz, sample 1)
    * - Model: cutoff against the transistors, code 8
      - at most 3%
-     - 0.34% (500 kHz), 0.07% (100 kHz)
-     - 0.38% (fast, 500 kHz)
+     - 0.38% (500 kHz), 0.07% (100 kHz)
+     - 0.44% (fast, 500 kHz)
    * - Model: OTA gain in place, stage 1
      - at least 120
      - 155.7
      - 135.7 (fast)
    * - Model: OTA gain in place, stages 2 and 3, with the VGA loading stage 3
      - at least 50
-     - 70.5 (stage 2), 77.4 (stage 3)
+     - 70.5 (stage 2), 77.7 (stage 3)
      - 60.7 (fast, stage 2)
 
-The PSRR fell when the VGA came in. Mismatch sample 1 at tt now reads
-61.6 dB, flat from 1 kHz to 100 kHz in the 500 kHz range, where the record
-of commit ee4039d, before the VGA and the re-scaling of stages 2 and 3, read
-82.4 to 83.0 dB (doc/results/sweep_psrr.rst holds the new record). The
-worst of the row's 72 samples, 55.5 dB, still meets the 55 dB stretch.
+The PSRR fell to 55.5 dB when the first VGA came in, because its input pair
+had no cascode and its cascode bias hung on vdd (design review V1). With the
+pair cascoded from its tail, the worst of the row's 72 samples reads 65.3 dB
+(slow, 100 kHz, sample 1). The psrr bench reads stage 3's output (o3p, o3n)
+beside the filter's, at gain settings 0 and 7. Over the 72 samples the
+filter alone gives 67.0 dB or more at stage 3's output, so the VGA now takes
+about 1.7 dB from the worst sample, against 11.5 dB before its repair.
 
-The psrr bench also reads stage 3's output (o3p, o3n) and runs gain setting 7
-beside setting 0. Over the same 72 samples (``signoff sim
-signoff/gazalf.toml thd stab vga psrr trim -j 4`` on commit 3a349ec, whose
-circuits are those of c9541f4), the supply reaches stage 3's output at
--60.3 dB at most, a PSRR there of 67.0 dB or more, while it reaches the
-filter's output at -49.9 dB. Most of the supply in the output therefore
-enters in the VGA. At setting 7 the output takes the supply at -32.9 dB at
-most against 30 dB of gain, a PSRR of 59.4 dB or more, so setting 0, which
-the row reads, is the worse of the two.
-
-.. list-table:: PSRR at 100 kHz over the 72 samples, worst case (psrr bench, commit 3a349ec)
+.. list-table:: PSRR at 100 kHz over the 72 samples, worst case (psrr bench, CI run of 86c5878)
    :header-rows: 1
 
    * - Output
      - Setting 0
      - Setting 7
    * - Filter (outp, outn)
-     - 55.5 dB (fast, 100 kHz, sample 1)
-     - 59.4 dB (fast, 100 kHz, sample 1)
+     - 65.3 dB (slow, 100 kHz, sample 1)
+     - 66.1 dB (slow, 100 kHz, sample 1)
    * - Stage 3 (o3p, o3n)
      - 67.0 dB (slow, 100 kHz, sample 1)
-     - 67.0 dB (slow, 100 kHz, sample 1)
+     - 66.9 dB (slow, 100 kHz, sample 1)
 
 Supply current by block
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 From the drain currents of the devices on vdd at code 8, gain setting 0 (op
-bench, CI run of c9541f4). The DAC and the range driver draw only leakage.
+bench, CI run of 86c5878). The DAC and the range driver draw only leakage.
 What the devices on vdd leave unaccounted against the supply's own current
 is under 0.1 uA.
 
@@ -355,9 +354,9 @@ is under 0.1 uA.
      - 0.552 mA
      - 0.673 mA
    * - VGA
-     - 0.267 mA
-     - 0.242 mA
-     - 0.296 mA
+     - 0.254 mA
+     - 0.229 mA
+     - 0.282 mA
    * - Bias cell
      - 0.151 mA
      - 0.138 mA
@@ -367,50 +366,63 @@ is under 0.1 uA.
      - 0.039 mA
      - 0.047 mA
    * - Total
-     - 4.664 mA
-     - 4.252 mA
-     - 5.156 mA
+     - 4.651 mA
+     - 4.239 mA
+     - 5.142 mA
 
-The supply row bounds the current at tt only, where 0.34 mA of margin is
-left; the fast corner draws 5.16 mA.
+The supply row bounds the current at tt only, where 0.35 mA of margin is
+left; the fast corner draws 5.14 mA.
 
 Gain steps
 ----------
 
-The figures of this section come from the CI run of c9541f4 unless another
-run is named. The VGA (xschem/vga.sch) follows stage 3 and drives the
-outputs. It is a
-fully differential inverting amplifier: a fixed Rin of 40 kOhm per side
-from stage 3's outputs to the summing nodes, and eight feedback resistors
-Rf(k) from each output, of 40.8 kOhm for setting 0 up to 458.4 kOhm for
-setting 7, all rppd. A switch tree at the summing node, decoded from gain2
-to gain0, connects one Rf(k) per side. The switches sit at the summing node,
-which the loop holds still, so their sources do not follow the signal and
-their on-resistance stays put. Each switch is sized in step with 1/Rf, so its share of
-the feedback resistance is the same at every setting. A capacitor across
-each Rf(k) (Cf Rf = Rin Csum) keeps the feedback factor flat with frequency,
-so the VGA's bandwidth does not move the filter's cutoff: the cutoff at any
-setting is within 0.031% of setting 0 at every corner.
+The figures of this section come from the CI run of 86c5878 unless another run is named.
+The VGA (xschem/vga.sch, typed out by xschem/vga.tcl) follows stage 3 and
+drives the outputs. It is a fully differential inverting amplifier: Rin of
+40.2 kOhm per side from stage 3's outputs to the summing nodes, and eight
+feedback resistors Rf(k) from each output, from 39.5 kOhm for setting 0 to
+443.6 kOhm for setting 7, each Rin x 10^(3k/20) / 1.0162, all rppd of 1 um
+width. Rin sits 1.62% (0.14 dB) above Rf(0) because the filter alone runs
+0.13 dB high at tt, and that centres the whole between the gain limits at
+mid code. A 3-to-8 decoder on gain2 to gain0 closes one switch per side
+between Rf(k) and the summing node. The switches sit where the loop holds
+the voltage still, so their on-resistance does not follow the signal, but it
+moves with process, temperature and supply. Each switch is therefore sized
+in proportion to 1/Rf(k), and an always-on switch of the same share sits in
+series with Rin, so the share is the same in every resistor of the loop and
+drops out of the gain. Over tt, slow, fast, ss at 3.0 V and 85 C, and ff at
+3.6 V and -40 C the share moves from 0.22% to 0.63% of Rf(0), and the gain
+by 0.002 dB at setting 0 and 0.005 dB at setting 7 (``make vga-alone`` on
+commit 821315b, record doc/results/vga_alone.rst). A capacitor across each
+Rf(k) (Cf Rf = Rin Csum) keeps the feedback factor flat with frequency.
 
-The VGA's OTA is a folded cascode with resistive common-mode feedback, from
-one bias current ib5 of 8 uA (a 160 uA tail, gm 1.58 mS at tt). It is sized
-by its gain in place, not its bandwidth (design review M1): its load is
-Rf(k) beside 1 MOhm sense resistors per side, and its loop gain at DC is
-29.6 at setting 0 and 35.8 at setting 7 at tt, and 25.8 or more at every
-corner, against the 20 that the design asks for. Each Rf(k) is pre-scaled
-from a block run at tt for the gain that the finite loop gain still takes
-(failure note on the VGA's gain before the pre-scaling). The output branch
-carries about 3.5 ib (28 uA) per side into the 2 pF per side that every
-bench loads the outputs with, and the VGA draws 0.267 mA at tt. The
-settling of the outputs when the ADC's sampling switch closes onto its
-capacitor was not simulated: the benches hold the 2 pF across the outputs
-at all times.
+The OTA has two stages. The first is an NMOS pair, cascoded so that its
+drains follow its tail and not vdd, folded into PMOS sources, with a
+Miller capacitor of 3.75 pF and a 6 kOhm nulling resistor to the second
+stage, a PMOS common source with an NMOS load. Each stage has its own
+common-mode loop. The first stage's output common mode is held by copying
+the second stage's current (M4) into the fold sources' bias, and the output
+common mode by 1.15 MOhm sense resistors and an amplifier that sets the
+second stage's loads. A single common-mode loop through both stages left a
+path from the outputs through Rf to the pair that defeated ngspice's
+operating point (failure note on the two-stage VGA's operating point). Its
+loop gain at DC is 2310 at tt and at least 1653 (fast, setting 0) at any corner and
+setting, so the gain is the ratio of the resistors to within 0.05%. The
+VGA draws 0.254 mA at tt from one bias current of 8 uA.
 
-Stage 3 sees Rin in parallel with its own load, and its R2 was re-scaled
-with Rin in place (design review M2). Its OTA's gain in place is 77.4 at tt
-and 66.5 at fast, with the VGA loading it (model bench).
+The outputs onto a SAR ADC's sampling network (100 Ohm and 2 pF per side,
+tracking half of each 1 us, reset to 1.65 V in hold) give the same sampled
+gain as a plain 2 pF load within 0.001 dB, lag it by 0.2 ns at most, and
+leave a residual after a fitted sine of 1.25 uV rms at most (``make
+sampling`` on commit 821315b, record doc/results/sampling.rst). The VGA's
+own lag from its input to its outputs is 22 ns at setting 0 and 71 ns at
+setting 7 with either load; it is linear and the same for every sample, so
+the ADC needs nothing beyond the 500 ns track phase that it has.
 
-.. list-table:: Gain at each setting, tt, code 8 (``make sim-vga`` on commit ba5f224, the circuits of c9541f4; record doc/results/vga_gain.rst)
+Stage 3 sees Rin in parallel with its own load. Its OTA's gain in place is
+77.7 at tt and 66.6 at fast with the VGA loading it (model bench).
+
+.. list-table:: Gain at each setting, tt, code 8 (``make sim-vga`` on commit 821315b; record doc/results/vga_gain.rst)
    :header-rows: 1
 
    * - Setting
@@ -421,52 +433,56 @@ and 66.5 at fast, with the VGA loading it (model bench).
    * - 0
      - 0 0 0
      - 9 dB
-     - 9.06 dB, 101.0 kHz
-     - 9.06 dB, 506.2 kHz
+     - 8.95 dB, 101.0 kHz
+     - 8.95 dB, 506.2 kHz
    * - 1
      - 0 0 1
      - 12 dB
-     - 12.06 dB, 101.0 kHz
-     - 12.06 dB, 506.2 kHz
+     - 11.95 dB, 101.0 kHz
+     - 11.95 dB, 506.2 kHz
    * - 2
      - 0 1 0
      - 15 dB
-     - 15.06 dB, 101.0 kHz
-     - 15.06 dB, 506.3 kHz
+     - 14.95 dB, 101.0 kHz
+     - 14.95 dB, 506.2 kHz
    * - 3
      - 0 1 1
      - 18 dB
-     - 18.06 dB, 101.0 kHz
-     - 18.06 dB, 506.3 kHz
+     - 17.95 dB, 101.0 kHz
+     - 17.95 dB, 506.1 kHz
    * - 4
      - 1 0 0
      - 21 dB
-     - 21.06 dB, 101.0 kHz
-     - 21.06 dB, 506.2 kHz
+     - 20.95 dB, 101.0 kHz
+     - 20.95 dB, 506.1 kHz
    * - 5
      - 1 0 1
      - 24 dB
-     - 24.06 dB, 101.0 kHz
-     - 24.06 dB, 506.2 kHz
+     - 23.94 dB, 101.0 kHz
+     - 23.95 dB, 505.9 kHz
    * - 6
      - 1 1 0
      - 27 dB
-     - 27.06 dB, 101.0 kHz
-     - 27.06 dB, 506.2 kHz
+     - 26.94 dB, 101.0 kHz
+     - 26.94 dB, 505.5 kHz
    * - 7
      - 1 1 1
      - 30 dB
-     - 30.06 dB, 101.0 kHz
-     - 30.06 dB, 506.2 kHz
+     - 29.94 dB, 101.0 kHz
+     - 29.94 dB, 504.7 kHz
 
-Over the corners (CI run of c9541f4), the gain at every setting follows
-the filter's own gain at that corner: the largest error against 9 + 3k dB
-from 10 Hz to half the cutoff is 0.45 dB (slow, 500 kHz, setting 0, where
-the filter alone gives 9.36 dB), and the steps stay within 0.013 dB of 3 dB
-without mismatch. With six mismatch samples at each corner, the largest
-step error is 0.061 dB (fast, 500 kHz, sample 4), against 0.2 dB.
+Over the corners the gain at every setting follows the filter's own gain at
+that corner: the largest error against 9 + 3k dB from 10 Hz to half the
+cutoff is 0.293 dB (fast, 100 kHz, setting 0), and the steps stay within
+0.004 dB of 3 dB without mismatch. With six mismatch samples at each
+corner the largest step error is 0.032 dB (slow, 500 kHz, sample 2), against 0.2 dB,
+and the largest gain error 0.369 dB (slow, 500 kHz, sample 1). The cutoff moves by
+at most 0.31% over the settings (fast, 500 kHz), because the VGA's
+closed-loop bandwidth at setting 7 is about 2.4 MHz. That is the one
+cutoff-shift figure of this datasheet; the gain table above gives the
+cutoffs at tt.
 
-.. list-table:: VGA figures at setting 7 and over the settings (CI run of c9541f4)
+.. list-table:: VGA figures at setting 7 and over the settings (CI run of 86c5878)
    :header-rows: 1
 
    * - Figure
@@ -474,41 +490,41 @@ step error is 0.061 dB (fast, 500 kHz, sample 4), against 0.2 dB.
      - tt, 500 kHz
      - Worst over corners
    * - THD at 1.6 Vpp differential output, setting 7, code 8
-     - -92.6 dBc
-     - -85.3 dBc
-     - -79.4 dBc (slow, 500 kHz)
+     - -119.9 dBc
+     - -116.0 dBc
+     - -108.8 dBc (slow, 500 kHz)
    * - Input-referred noise, 10 Hz to the cutoff, 85 C, setting 7
-     - 27.1 uV
-     - 49.6 uV
-     - 51.1 uV (fast, 500 kHz)
+     - 27.2 uV
+     - 49.8 uV
+     - 51.2 uV (fast, 500 kHz)
    * - Output noise, 10 Hz to 10 MHz, 85 C, setting 0
-     - 0.193 mV
-     - 0.238 mV
-     - 0.239 mV (slow, 500 kHz)
+     - 0.190 mV
+     - 0.234 mV
+     - 0.234 mV (tt, 500 kHz)
    * - Output noise, 10 Hz to 10 MHz, 85 C, setting 7
-     - 1.397 mV
-     - 2.086 mV
-     - 2.086 mV (tt, 500 kHz)
+     - 1.185 mV
+     - 1.922 mV
+     - 1.922 mV (tt, 500 kHz)
    * - Differential loop's phase margin, settings 0 and 7
-     - 72.4 deg
-     - 72.3 deg
-     - 69.6 deg (fast, setting 0)
-   * - Common-mode loop's phase margin, settings 0 and 7
-     - 83.3 deg
-     - 83.3 deg
-     - 83.2 deg (fast, setting 7)
+     - 80.1 deg
+     - 80.0 deg
+     - 70.6 deg (fast, setting 0)
+   * - Common-mode loops' phase margin (output and first stage), settings 0 and 7
+     - 94.9 deg
+     - 94.9 deg
+     - 88.5 deg (slow, first stage, setting 0)
 
-The input-referred noise is a little lower at setting 7 than at setting 0
-(49.6 against 51.1 uV at tt, 500 kHz), since the VGA's own noise, referred
-to the input, falls as its gain rises. The output noise is integrated from
-10 Hz to 10 MHz; what lies above 10 MHz was not integrated.
+The THD at setting 7 lies far below the filter's own, because the filter
+then runs at a ninth of the swing and the VGA's loop gain suppresses its own
+distortion. The output noise is integrated from 10 Hz to 10 MHz; what lies
+above 10 MHz was not integrated.
 
 Behavioural model
 -----------------
 
 The model is the design's three stages and the VGA with each OTA and each
 tune PMOS replaced by a Verilog-A device. The resistors, capacitor arrays,
-bank gates, the VGA's feedback resistors and switch tree, and the wire loads
+bank gates, the VGA's feedback resistors, switches and decoder, and the wire loads
 stay the kit's devices as designed, so the model follows the corner's
 passives and switches and takes the gain pins as the transistors do. The bias cell, DAC, servo and
 range driver are left out. The code enters as the gate voltage that they set
@@ -546,7 +562,7 @@ transistor filter use the same corner, so the model takes no figure from
 another run. Each OTA is run alone from its schematic, for stage 1 too,
 while the transistor filter takes stage 1 from its extraction.
 
-.. list-table:: Cutoff at code 8, model against transistors (model bench, CI run of c9541f4)
+.. list-table:: Cutoff at code 8, model against transistors (model bench, CI run of 86c5878)
    :header-rows: 1
 
    * - Corner
@@ -557,8 +573,8 @@ while the transistor filter takes stage 1 from its extraction.
    * - tt
      - 500 kHz
      - 506.2 kHz
-     - 507.9 kHz
-     - +0.34%
+     - 508.1 kHz
+     - +0.38%
    * - tt
      - 100 kHz
      - 101.04 kHz
@@ -566,29 +582,29 @@ while the transistor filter takes stage 1 from its extraction.
      - +0.07%
    * - slow
      - 500 kHz
-     - 426.6 kHz
-     - 428.1 kHz
-     - +0.35%
+     - 426.5 kHz
+     - 428.2 kHz
+     - +0.39%
    * - slow
      - 100 kHz
      - 84.88 kHz
      - 84.96 kHz
-     - +0.09%
+     - +0.10%
    * - fast
      - 500 kHz
      - 612.9 kHz
-     - 615.2 kHz
-     - +0.38%
+     - 615.6 kHz
+     - +0.44%
    * - fast
      - 100 kHz
      - 122.45 kHz
      - 122.52 kHz
-     - +0.05%
+     - +0.06%
 
 The model bench also compares the gain at every setting, at a tenth of the
-nominal cutoff (CI run of c9541f4): the model is within 0.005 dB of the transistors at every
-setting, corner and range (0.0005 dB at tt in the 100 kHz range, 0.003 dB
-in the 500 kHz range, 0.0043 dB at most, slow, 500 kHz).
+nominal cutoff (CI run of 86c5878): the model is within 0.005 dB of the transistors at every
+setting, corner and range (0.0004 dB at tt in the 100 kHz range, 0.003 dB
+in the 500 kHz range, 0.0041 dB at most, slow, 500 kHz).
 
 The OTAs in place give the same check from the other side. The bench reads
 each OTA's gain in the running filter, its output over its input at 10 Hz,
@@ -596,7 +612,7 @@ on the transistors and on the model. The gain in place is what holds Q and
 the cutoff against the OTA's finite gain, and the design needs at least 120
 in stage 1 and 50 in the others.
 
-.. list-table:: OTA figures at tt (model bench, CI run of c9541f4)
+.. list-table:: OTA figures at tt (model bench, CI run of 86c5878)
    :header-rows: 1
 
    * - OTA
@@ -625,15 +641,15 @@ in stage 1 and 50 in the others.
      - 378 kOhm
      - 2080
      - 78.7 MHz
-     - 77.4 / 77.5
-     - 77.8 / 62.1 MHz
-   * - VGA
-     - 1.58 mS
-     - 759 kOhm
-     - 1200
-     - 293 MHz
-     - 60.1 / 60.1
-     - 74.9 / 72.9 MHz
+     - 77.7 / 77.7
+     - 77.7 / 62.0 MHz
+   * - VGA (two stages)
+     - 231 mS
+     - 165 kOhm
+     - 38100
+     - 0.054 MHz
+     - 7419 / 7421
+     - 44.9 / 17.8 MHz
 
 Stage 2's OTA runs at less current than before the VGA (gm 6.52 mS against
 7.52 mS), which gave back current for the VGA within the 5 mA; its gain in
@@ -641,7 +657,11 @@ place, 70.5 at tt and 60.7 at fast, keeps the 50 that the design asks for.
 Stage 3's gain in place is read with the VGA's Rin loading it. The VGA's
 figure here is its OTA's gain in place at setting 0 (output over the
 summing node's voltage at 10 Hz); its loop gain, the row of the VGA, is that
-gain times the feedback factor.
+gain times the feedback factor. The model gives the two-stage OTA one pole,
+at the first stage's output with the outputs shorted (54 kHz), so its
+unity-gain frequency in place reads 60% low; at the cutoff the VGA's loop
+gain is still over 100, and the model's gain at every setting agrees with
+the transistors' as given above.
 
 The unity-gain frequency in place lies about a hundred times above the
 cutoff, where the transistor OTA's higher poles and feedthrough count. The
@@ -670,10 +690,9 @@ block run, and the row ota_gain_in_place_23 fails, which the faults check of
 ``signoff run`` requires.
 
 ``make sweep-codes`` runs all 16 codes in both ranges on the model at tt,
-slow and fast (on commit ba5f224, the circuits of c9541f4). The cutoff
-rises with every code at every corner, in steps of 2.76% to 3.48%, and at
-tt codes 0 and 15 reach 0.790 and 1.248 of the code 8 cutoff in the
-500 kHz range. The recorded table is
+slow and fast (on commit 821315b). The cutoff rises with every code at
+every corner, in steps of 2.76% to 3.48%, and at tt codes 0 and 15 reach
+0.789 and 1.248 of the code 8 cutoff in the 500 kHz range. The recorded table is
 doc/results/sweep_codes.rst, and the curve is under Curves.
 
 Crossings
@@ -682,7 +701,8 @@ Crossings
 Outside CI, trim, stab and op ran at the crossings of the corners, with
 stage 1 from its extraction and the VGA in place at gain setting 0 (stab
 also opens its loops at setting 7), by ``make crossings`` on commit 294507d,
-whose circuits are those of c9541f4:
+whose circuits are those of c9541f4. That was the first VGA, before its
+repair; the crossings were not run again with the two-stage VGA:
 
 .. code-block:: text
 
@@ -915,26 +935,26 @@ Curves
 
    Differential gain at the typical corner, code 8, gain setting 0, in both
    ranges, on the transistors with stage 1 extracted (``make sim-tt`` on
-   commit ba5f224, the circuits of c9541f4).
+   commit 7c63168).
 
 .. figure:: plots/vga.png
 
    Differential gain at the eight gain settings at the typical corner,
    code 8, 500 kHz range, on the transistors with stage 1 extracted
-   (``make sim-vga`` on commit ba5f224, table in doc/results/vga_gain.rst).
+   (``make sim-vga`` on commit 821315b, table in doc/results/vga_gain.rst).
 
 .. figure:: plots/psrr.png
 
    Differential PSRR at the typical corner, at the trimmed code, mismatch
    sample 1, on the transistors with stage 1 extracted (``make sweep-psrr``
-   on commit ba5f224, table in doc/results/sweep_psrr.rst). PSRR here is the
+   on commit 821315b, table in doc/results/sweep_psrr.rst). PSRR here is the
    signal gain over the supply gain, so it turns negative above the cutoff,
    where the signal path falls faster than the supply path.
 
 .. figure:: plots/codes.png
 
    Cutoff against code over its nominal, on the model at tt, slow and fast
-   in both ranges (``make sweep-codes`` on commit ba5f224, table in
+   in both ranges (``make sweep-codes`` on commit 821315b, table in
    doc/results/sweep_codes.rst).
 
 The layout of stage 1 is shown above, under Drawn stage 1.
@@ -947,6 +967,7 @@ junction areas from each device's finger layout and estimated wire loads.
 Only stage 1 is drawn; the VGA is simulated from its schematic. The model
 holds at the corner of its block runs and leaves out distortion, noise and
 temperature, as described under Behavioural model. The settling after a
-range change was simulated once, at tt and gain setting 0; the settling
-after a gain change and the outputs' settling onto a switched sampling
-capacitor were not simulated.
+range change and after a gain change, and the outputs onto a switched
+sampling capacitor, were simulated at tt only, outside CI, with the ADC's
+switches as ideal conductances; charge injection from a real switch was not
+simulated.

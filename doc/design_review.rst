@@ -13,8 +13,8 @@ offset calibration, which is not built yet, and stand in signoff/pending.
 V1 to V6 came from a review of the first VGA, with its supply split by block
 and its outputs run onto an ADC's sampling network, and P1 to P5 from a
 review of the plan for the drawn macro and power-down, of which only P3 is
-covered yet. Figures of M1 and M2 come from the CI run of commit c9541f4,
-and figures of V1 to V6 and P3 from the CI run of @CI@, unless another run
+worked on yet. Figures of M1 and M2 come from the CI run of commit c9541f4,
+and figures of V1 to V6 and P3 from the CI run of 86c5878, unless another run
 is named.
 
 .. list-table::
@@ -236,7 +236,7 @@ is named.
      - High
      - The VGA's pair is cascoded (MXP, MXN) with their gates on a diode
        from the tail, so its drains follow its source. The PSRR at 100 kHz
-       is @PSRR@ dB at worst (@PSRRWHERE@), against 55.5 dB before.
+       is 65.3 dB at worst (slow, 100 kHz, sample 1), against 55.5 dB before.
      - psrr at every corner with 12 mismatch samples, at settings 0 and 7,
        with stage 3's figure beside the filter's, and the project's row
        psrr_with_vga (65 dB)
@@ -248,10 +248,10 @@ is named.
      - A second stage with Miller compensation and one common-mode loop a
        stage (failure notes on the two-stage VGA's operating point, its
        Miller zero, its first-stage headroom and the first-stage loop read
-       as positive). The loop gain at DC is @LOOP@ or more, so the gain is a
+       as positive). The loop gain at DC is 1653 or more, so the gain is a
        ratio of rppd resistors, and Rin sits 1.62% above Rf(0) to centre the
-       whole. The gain spans @GMIN@ to @GMAX@ dB at mid code and vga_gain is
-       @VGAGAIN@ dB. With mismatch the margin is 0.13 dB at mid code and
+       whole. The gain spans 8.71 to 9.26 dB at mid code and vga_gain is
+       0.293 dB. With mismatch the margin is 0.13 dB at mid code and
        0.05 dB at the trimmed code, short of the 0.15 dB aimed at, which
        the filter's own spread prevents (failure note on the gain margin
        with mismatch; signoff/pending).
@@ -265,8 +265,8 @@ is named.
      - Medium
      - One switch a setting, each sized in proportion to 1/Rf(k), decoded
        from the gain pins, and an always-on switch of the same share in
-       series with Rin. The share moves from @SHARELO@% to @SHAREHI@% and
-       the gain by @MOVE0@ dB at setting 0 and @MOVE7@ dB at setting 7.
+       series with Rin. The share moves from 0.22% to 0.63% and
+       the gain by 0.002 dB at setting 0 and 0.005 dB at setting 7.
      - ``make vga-alone`` (doc/results/vga_alone.rst), the VGA alone at tt,
        slow, fast, ss at 3.0 V and 85 C, and ff at 3.6 V and -40 C
    * - V4
@@ -274,8 +274,8 @@ is named.
        1 MS/s: an error of about 10 LSB of 12 bits against a plain 2 pF
        load, which a fitted sine showed to be a constant lag.
      - Low
-     - None to the circuit: the sampled gain is within @KICKGAIN@ dB of the
-       plain load's, the delay @KICKDELAY@ ns at most, and THD and residual
+     - None to the circuit: the sampled gain is within 0.001 dB of the
+       plain load's, the delay 0.19 ns at most, and THD and residual
        move by no more than the fit resolves.
      - ``make sampling`` (doc/results/sampling.rst), settings 0 and 7 in
        both ranges at tt
@@ -291,14 +291,18 @@ is named.
      - Low
      - A bench of the change from setting 0 to 7 and back with a tone
        running; the datasheet quotes the cutoff shift of the vga bench
-       alone (@SHIFT@% at worst).
+       alone (0.31% at worst).
      - ``make gain-change`` (doc/results/gain_change.rst) and
        vga_cutoff_shift
    * - P3
      - CI took 133 CPU-minutes against 100 before any drawn block was added.
      - High
      - The decks start from their own operating point, the sweeps read
-       only the band of their figures, and psrr runs at 100 kHz alone.
-       CI took @CPU@ CPU-minutes with the repaired VGA.
+       only the band of their figures, psrr runs at 100 kHz alone, and a
+       start point sets the VGA's decoder for the setting a deck runs. On
+       the old VGA this cut the five largest benches from 7916 s to 3469 s,
+       but the repaired VGA's operating points cost more, and CI took @CPU@
+       CPU-minutes, over the 100 aimed at, so the fault stands in
+       signoff/pending.
      - .ci/run prints its CPU time; doc/results/ci_time.rst gives the
        seconds of each bench (make ci-time)

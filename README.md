@@ -28,61 +28,67 @@ centred on the common mode vcm, at the conductance that the DAC tap sets in
 an rppd resistor, so the code moves the cutoff from 0.79 to 1.25 of its
 code 8 value in steps of 2.6% to 3.4%, and the tune follows rppd over process
 and temperature. The VGA is a fully differential inverting amplifier: 40 k
-in, one of eight rppd feedback resistors chosen by a switch tree at the
-summing node, and its own folded-cascode OTA, sized for a loop gain of at
-least 20 at every setting. Stage 1 is drawn (layout/biquad_q1932.tcl), and
-every row of the whole simulates its extraction. A Verilog-A model of the
-whole (model/) takes its OTA and tune figures from block runs at each corner
-and agrees with the transistors' cutoff within 0.4% and their gain at every
-setting within 0.005 dB. These figures, like those below, come from the CI
-run of c9541f4.
+in, one of eight rppd feedback resistors chosen by a switch at the summing
+node, each switch sized to its resistor with a replica of the same share in
+series with Rin, and a two-stage Miller OTA with a cascoded input pair and a
+common-mode loop for each stage. Its loop gain at DC is in the thousands,
+so its gain is a ratio of matched resistors and moves less than 0.005 dB
+over corners, temperature and supply. Stage 1 is drawn
+(layout/biquad_q1932.tcl), and every row of the whole simulates its
+extraction. A Verilog-A model of the whole (model/) takes its OTA and tune
+figures from block runs at each corner and agrees with the transistors'
+cutoff within 0.44% and their gain at every setting within 0.005 dB.
+These figures, like those below, come from the CI run of 86c5878.
 
 ## Results
 
-From the CI run of commit c9541f4 (`.ci/run` on a clean clone, 2026-12-24),
+From the CI run of commit 86c5878 (`.ci/run` on a clean clone, 2026-12-25),
 over the tt, slow and fast corners, both ranges and, where a row asks, six or
 twelve mismatch samples, at gain setting 0 unless the row names another. The
 rows below the line are the project's own.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Gain, 10 Hz to half the cutoff, code 8 | 8.5 to 9.5 dB | 8.779 / 9.452 dB | fast, 100 kHz / slow, 500 kHz |
+| Gain, 10 Hz to half the cutoff, code 8 | 8.5 to 9.5 dB | 8.709 / 9.263 dB | fast, 100 kHz / slow, 500 kHz |
 | Stopband at four times the nominal cutoff | at least 60 dB | 61.63 dB | fast, 100 kHz |
-| Trimmed cutoff error, -40 to 85 C, 6 samples | at most 8% | 5.26% | fast, 500 kHz, sample 2 |
+| Trimmed cutoff error, -40 to 85 C, 6 samples | at most 8% | 5.25% | fast, 500 kHz, sample 2 |
 | Untrimmed cutoff error, code 8 (reported) | none | -16.9% to +25.4% | slow / fast, 100 kHz |
 | Smallest cutoff step between codes | at least 0.1% | 2.59% | slow, 100 kHz |
-| PSRR at 100 kHz, 12 samples | at least 45 dB (55 stretch) | 55.46 dB | fast, 100 kHz, sample 1 |
-| THD at 1.6 Vpp, codes 0, 8, 15 | at most -60 dBc (-70 stretch) | -74.55 dBc | fast, code 15, 500 kHz |
-| Input-referred noise to the cutoff, 85 C | at most 60 uV | 52.42 uV | fast, 500 kHz |
-| Supply current, tt | at most 5 mA | 4.664 mA | tt |
-| Tone gain from power-up | 8.5 to 9.5 dB | 8.779 / 9.365 dB | fast, 100 kHz / slow, 500 kHz |
-| Output common mode | 1.6 to 1.7 V | 1.6484 V | fast |
+| PSRR at 100 kHz, 12 samples | at least 45 dB (55 stretch) | 65.25 dB | slow, 100 kHz, sample 1 |
+| THD at 1.6 Vpp, codes 0, 8, 15 | at most -60 dBc (-70 stretch) | -75.92 dBc | slow, code 8, 100 kHz |
+| Input-referred noise to the cutoff, 85 C | at most 60 uV | 52.69 uV | fast, 500 kHz |
+| Supply current, tt | at most 5 mA | 4.651 mA | tt |
+| Tone gain from power-up | 8.5 to 9.5 dB | 8.709 / 9.178 dB | fast, 100 kHz / slow, 500 kHz |
+| Output common mode | 1.6 to 1.7 V | 1.6426 V | slow |
 | Common mode after a supply ramp | 1.6 to 1.7 V | 1.6485 V | slow, 10 us ramp |
 | Phase margin, differential loops | at least 45 deg | 61.85 deg | slow, 100 kHz, stage 3 |
-| Phase margin, common-mode loops | at least 45 deg | 81.26 deg | fast, 500 kHz |
-| Phase margin, bias and servo loops | at least 45 deg | 67.92 deg | tt, servo at code 0 |
-| Model cutoff against the transistors | at most 3% | 0.38% | fast, 500 kHz |
-| VGA gain against 9 + 3k dB, every setting | at most 0.5 dB | 0.452 dB | slow, 500 kHz, setting 0 |
-| VGA step against 3 dB, 6 samples | at most 0.2 dB | 0.061 dB | fast, 500 kHz, sample 4 |
-| Cutoff shift over the gain settings | at most 2% | 0.031% | fast, 500 kHz |
-| THD at gain setting 7 | at most -60 dBc | -79.39 dBc | slow, 500 kHz |
+| Phase margin, common-mode loops | at least 45 deg | 81.14 deg | fast, 500 kHz |
+| Phase margin, bias and servo loops | at least 45 deg | 67.89 deg | tt, servo at code 0 |
+| Model cutoff against the transistors | at most 3% | 0.44% | fast, 500 kHz |
+| VGA gain against 9 + 3k dB, every setting | at most 0.5 dB | 0.293 dB | fast, 100 kHz, setting 0 |
+| VGA step against 3 dB, 6 samples | at most 0.2 dB | 0.032 dB | slow, 500 kHz, sample 2 |
+| Cutoff shift over the gain settings | at most 2% | 0.31% | fast, 500 kHz |
+| THD at gain setting 7 | at most -60 dBc | -108.8 dBc | slow, 500 kHz |
 | Offset calibration rows (dcoc_residual, logic and flow) | | not built | signoff/pending |
-| Gain at the trimmed code, -40 to 85 C | 8.5 to 9.5 dB | 8.661 / 9.361 dB | fast, 500 kHz / slow, 100 kHz |
+| Gain at the trimmed code, -40 to 85 C | 8.5 to 9.5 dB | 8.591 / 9.174 dB | fast, 500 kHz / slow, 100 kHz |
 | Saturation margin, codes 0, 8, 15 | at least 0.1 V | 0.110 V | fast |
-| THD at code 0, slow, 6 samples | at most -60 dBc | -64.87 dBc | 500 kHz, sample 6 |
+| THD at code 0, slow, 6 samples | at most -60 dBc | -64.82 dBc | 500 kHz, sample 5 |
 | Model: OTA gain in place, stage 1 | at least 120 | 135.7 | fast |
 | Model: OTA gain in place, stages 2 and 3 | at least 50 | 60.7 | fast, stage 2 |
-| VGA loop gain at DC, settings 0 and 7 | at least 20 | 25.8 | fast, setting 0 |
-| Drawn stage 1, extracted, phase margin | at least 45 deg | 62.15 deg | slow, 100 kHz |
+| VGA loop gain at DC, settings 0 and 7 | at least 20 | 1653 | fast, setting 0 |
+| VGA gain against 9 + 3k dB after its repairs | at most 0.3 dB | 0.293 dB | fast, 100 kHz, setting 0 |
+| PSRR at 100 kHz with the VGA, 12 samples | at least 65 dB | 65.25 dB | slow, 100 kHz, sample 1 |
+| Drawn stage 1, extracted, phase margin | at least 45 deg | @DRAWNPM@ | @DRAWNWHERE@ |
 
-signoff/gazalf.toml ended SIGNOFF OPEN: every row of the filter and the VGA
-is met, and only the six rows of the offset calibration, which is not built
-yet, are open, on the pending list. signoff/biquad_q1932.toml ended SIGNOFF
-OPEN on the kit's recommended chip-wide MIM area alone (MIM.gR, in
+signoff/gazalf.toml ended @VERDICT1@. signoff/biquad_q1932.toml ended
+@VERDICT2@ on the kit's recommended chip-wide MIM area alone (MIM.gR, in
 signoff/pending). Neither is a sign-off. The planted faults were caught (the
-faults check passed in both). `.ci/run` timed its `make clean` and
-`make test` at 1554 s on 8 cores; the sign-off rows of signoff/gazalf.toml
-took 1253 s of that. doc/datasheet.rst gives the pins, the operation, every
+faults check passed in both). `.ci/run` took @WALL@ s of wall time and
+@CPU@ s of CPU time (user and system) on 8 cores, against an aim of 100
+CPU-minutes that it misses (see doc/results/ci_time.rst).
+The gain stays 0.13 dB inside its limits at mid code with mismatch and
+0.05 dB at the trimmed code, short of the 0.15 dB aimed at after the VGA's
+repairs (signoff/pending). doc/datasheet.rst gives the pins, the operation, every
 figure at typical and worst with the run that made it, the VGA, the model,
 the drawn stage and the curves.
 
@@ -130,8 +136,11 @@ gain pins from setting 0 to 7 and back with a tone running, in both ranges
 at tt, and records the settling in doc/results/gain_change.rst. These two
 write their runs under build/ unless RUNS names another folder, and
 JOBS=N sets the cores of their simulations.
+`make vga-alone` runs the VGA alone with the bias cell at tt, slow, fast and
+two crossings of process, temperature and supply, and records its gain and
+its switches' share of each resistor in doc/results/vga_alone.rst.
 `make crossings` runs trim, stab and op at the crossings of the corners
-(benches/crossings.toml). These seven stay outside CI. The plots are drawn
+(benches/crossings.toml). These eight stay outside CI. The plots are drawn
 with KLayout, through its Python module in `$PYTHON_EXE` (by default
 /opt/eda/bin/python).
 
@@ -149,7 +158,7 @@ uses and runs `make test`.
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells: ota, bias, tune_dac, tune_servo, range_driver, vga |
+| xschem/ | leaf cells: ota, bias, tune_dac, tune_servo, range_driver, vga, and xschem/vga.tcl, which types out vga.sch |
 | spice/ | the three biquads and the top cell gazalf |
 | model/ | the Verilog-A OTA, tune PMOS and tune gate, the model's top cell with the VGA, and the script that writes its stages |
 | layout/ | the Magic script that draws biquad_q1932, its KLayout helpers, the finger merge of its extraction and the rule script |
@@ -159,18 +168,22 @@ uses and runs `make test`.
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, one note for each design failure, plots, recorded sweeps |
 
-The leaf schematics and the biquad netlists were first typed out by short
-scripts, which were not kept (xschem/vga.sch too). Since then they have been edited directly, in
-xschem and as text, so none of them is regenerated. benches/stab.sp is
+The leaf schematics other than the VGA's and the biquad netlists were first
+typed out by short scripts, which were not kept. Since then they have been
+edited directly, in xschem and as text, so none of them is regenerated.
+xschem/vga.sch is typed out by xschem/vga.tcl from its table of devices,
+each with its reason, and says so; edit the script and run
+``tclsh xschem/vga.tcl xschem/vga.sch``, never the schematic. benches/stab.sp is
 generated by benches/gen_stab.tcl and says so. build/extracted/biquad_q1932_merged.spice
 is generated by layout/merge_fingers.tcl, and build/model/stages.spice by
 model/stages.tcl, and each says so. doc/results/sweep_codes.rst,
 doc/results/sweep_psrr.rst, doc/results/vga_gain.rst,
-doc/results/range_change.rst, doc/results/sampling.rst and
+doc/results/range_change.rst, doc/results/vga_alone.rst, doc/results/sampling.rst and
 doc/results/gain_change.rst are written by benches/plot_codes.tcl,
 benches/plot_psrr.tcl, benches/plot_vga.tcl,
-benches/record_range_change.tcl, benches/record_sampling.tcl and
-benches/record_gain_change.tcl, and name the command and commit that made
+benches/record_range_change.tcl, benches/record_vga_alone.tcl,
+benches/record_sampling.tcl and benches/record_gain_change.tcl, and name
+the command and commit that made
 them. The upper part of doc/results/ci_time.rst is written by
 benches/ci_time.tcl, which keeps the part below it as it is.
 
