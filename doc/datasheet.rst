@@ -69,7 +69,7 @@ and at the fast corner code 0. With mismatch, the slowest of six samples at
 the slow corner (-18.6% untrimmed) takes code 14, with code 15 still above
 it, and the fastest at the fast corner (+27.9%) code 0, with no code left
 below it. Every sample trims to within 5.3% of nominal from -40 to 85 C (CI
-run of 86c5878).
+run of 5a92a7c).
 
 How far a part may be from nominal and still trim follows from the span. At
 27 C, a part whose code 8 cutoff lies from -20.2% to +26.5% of nominal
@@ -163,7 +163,7 @@ samples after switching down and 3 us after switching up.
 Characteristics
 ---------------
 
-All figures in this table come from the CI run of commit 86c5878 on
+All figures in this table come from the CI run of commit 5a92a7c on
 2026-12-25 (``.ci/run`` on a clean clone, ``signoff run`` over the tt, slow
 and fast corners). The transistor rows simulate stage 1 from its extraction,
 and stages 2 and 3, the VGA and the references from their schematics, with
@@ -313,7 +313,7 @@ beside the filter's, at gain settings 0 and 7. Over the 72 samples the
 filter alone gives 67.0 dB or more at stage 3's output, so the VGA now takes
 about 1.7 dB from the worst sample, against 11.5 dB before its repair.
 
-.. list-table:: PSRR at 100 kHz over the 72 samples, worst case (psrr bench, CI run of 86c5878)
+.. list-table:: PSRR at 100 kHz over the 72 samples, worst case (psrr bench, CI run of 5a92a7c)
    :header-rows: 1
 
    * - Output
@@ -330,7 +330,7 @@ Supply current by block
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 From the drain currents of the devices on vdd at code 8, gain setting 0 (op
-bench, CI run of 86c5878). The DAC and the range driver draw only leakage.
+bench, CI run of 5a92a7c). The DAC and the range driver draw only leakage.
 What the devices on vdd leave unaccounted against the supply's own current
 is under 0.1 uA.
 
@@ -376,7 +376,7 @@ left; the fast corner draws 5.14 mA.
 Gain steps
 ----------
 
-The figures of this section come from the CI run of 86c5878 unless another run is named.
+The figures of this section come from the CI run of 5a92a7c unless another run is named.
 The VGA (xschem/vga.sch, typed out by xschem/vga.tcl) follows stage 3 and
 drives the outputs. It is a fully differential inverting amplifier: Rin of
 40.2 kOhm per side from stage 3's outputs to the summing nodes, and eight
@@ -482,7 +482,7 @@ closed-loop bandwidth at setting 7 is about 2.4 MHz. That is the one
 cutoff-shift figure of this datasheet; the gain table above gives the
 cutoffs at tt.
 
-.. list-table:: VGA figures at setting 7 and over the settings (CI run of 86c5878)
+.. list-table:: VGA figures at setting 7 and over the settings (CI run of 5a92a7c)
    :header-rows: 1
 
    * - Figure
@@ -562,7 +562,7 @@ transistor filter use the same corner, so the model takes no figure from
 another run. Each OTA is run alone from its schematic, for stage 1 too,
 while the transistor filter takes stage 1 from its extraction.
 
-.. list-table:: Cutoff at code 8, model against transistors (model bench, CI run of 86c5878)
+.. list-table:: Cutoff at code 8, model against transistors (model bench, CI run of 5a92a7c)
    :header-rows: 1
 
    * - Corner
@@ -602,7 +602,7 @@ while the transistor filter takes stage 1 from its extraction.
      - +0.06%
 
 The model bench also compares the gain at every setting, at a tenth of the
-nominal cutoff (CI run of 86c5878): the model is within 0.005 dB of the transistors at every
+nominal cutoff (CI run of 5a92a7c): the model is within 0.005 dB of the transistors at every
 setting, corner and range (0.0004 dB at tt in the 100 kHz range, 0.003 dB
 in the 500 kHz range, 0.0041 dB at most, slow, 500 kHz).
 
@@ -612,7 +612,7 @@ on the transistors and on the model. The gain in place is what holds Q and
 the cutoff against the OTA's finite gain, and the design needs at least 120
 in stage 1 and 50 in the others.
 
-.. list-table:: OTA figures at tt (model bench, CI run of 86c5878)
+.. list-table:: OTA figures at tt (model bench, CI run of 5a92a7c)
    :header-rows: 1
 
    * - OTA

@@ -14,7 +14,7 @@ V1 to V6 came from a review of the first VGA, with its supply split by block
 and its outputs run onto an ADC's sampling network, and P1 to P5 from a
 review of the plan for the drawn macro and power-down, of which only P3 is
 worked on yet. Figures of M1 and M2 come from the CI run of commit c9541f4,
-and figures of V1 to V6 and P3 from the CI run of 86c5878, unless another run
+and figures of V1 to V6 and P3 from the CI run of 5a92a7c, unless another run
 is named.
 
 .. list-table::
@@ -301,7 +301,7 @@ is named.
        only the band of their figures, psrr runs at 100 kHz alone, and a
        start point sets the VGA's decoder for the setting a deck runs. On
        the old VGA this cut the five largest benches from 7916 s to 3469 s,
-       but the repaired VGA's operating points cost more, and CI took @CPU@
+       but the repaired VGA's operating points cost more, and CI took 112
        CPU-minutes, over the 100 aimed at, so the fault stands in
        signoff/pending.
      - .ci/run prints its CPU time; doc/results/ci_time.rst gives the

@@ -5,11 +5,11 @@ Seen
   The shortened benches were measured on the first VGA, and the estimate of
   about 57 CPU-minutes for CI scaled only the five largest benches of the
   run of 2aaa5f4. With the two-stage VGA, ``.ci/run`` on a clean clone of
-  86c5878 took @CPUS@ s of CPU time (@CPUMIN@ minutes) and @WALL@ s of wall
+  5a92a7c took 6731 s of CPU time (112 minutes) and 1019 s of wall
   time on 8 cores. Its sign-off benches of signoff/gazalf.toml ran for
-  @SPECS@ s (``make ci-time``, doc/results/ci_time.rst), with psrr, vga and
+  6058 s (``make ci-time``, doc/results/ci_time.rst), with psrr, vga and
   trim the largest, and func, model, startup and noise, which the estimate
-  left out, another @OTHERS@ s.
+  left out, another 1328 s.
 
 Cause
   Every operating point of the two-stage VGA from scratch needs dynamic gmin

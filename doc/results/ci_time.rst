@@ -3,7 +3,7 @@
 Simulator time of the sign-off benches
 ======================================
 
-Run: ``signoff sim signoff/gazalf.toml thd stab vga psrr trim -j 4`` on commit 3a349ec, 2026-12-25.
+Run: ``.ci/run`` on commit 5a92a7c, 2026-12-25.
 
 No run records its CPU time, so the seconds below are wall time: for each
 run, from the first file written in its folder to the last, to the whole
@@ -14,12 +14,19 @@ run's CPU time.
 .. csv-table::
    :header: Bench, Runs, Seconds, Seconds a run
 
-   psrr, 72, 1156, 16.1
-   trim, 42, 1008, 24.0
-   thd, 36, 590, 16.4
-   vga, 42, 521, 12.4
-   stab, 9, 194, 21.6
-   Total, 201, 3469,
+   psrr, 72, 1407, 19.5
+   trim, 42, 1172, 27.9
+   vga, 42, 1132, 27.0
+   thd, 36, 633, 17.6
+   func, 6, 452, 75.3
+   startup, 6, 337, 56.2
+   model, 6, 296, 49.3
+   stab, 9, 265, 29.4
+   noise, 6, 243, 40.5
+   op, 3, 46, 15.3
+   supply, 2, 40, 20.0
+   ac, 6, 35, 5.8
+   Total, 236, 6058,
 
 .. Kept by hand below. benches/ci_time.tcl carries this part over unchanged.
 
@@ -85,3 +92,14 @@ which these five benches took 7619 s of simulator time: thd 2054 s, stab
 the ratios of the first table, they come to about 3060 s (thd 725, stab 208,
 vga 501, psrr 1047, trim 582), which puts CI near 57 CPU-minutes. That is an
 estimate from these two runs, not a run of CI.
+
+With the two-stage VGA
+----------------------
+
+That estimate did not hold. It scaled only the five benches above, and the
+two-stage VGA's operating points cost more in every deck (failure note on
+CI over 100 CPU-minutes with the repaired VGA). The table at the top of
+this file is the CI run with the two-stage VGA; ``.ci/run`` printed its
+own CPU time, 6731 s, and its wall time, 1019 s, on 8 cores, over
+the 100 CPU-minutes that CI aims at. On a machine of 2 cores that comes to
+about 56 minutes, within the 120 that a run may take.

@@ -38,11 +38,11 @@ over corners, temperature and supply. Stage 1 is drawn
 extraction. A Verilog-A model of the whole (model/) takes its OTA and tune
 figures from block runs at each corner and agrees with the transistors'
 cutoff within 0.44% and their gain at every setting within 0.005 dB.
-These figures, like those below, come from the CI run of 86c5878.
+These figures, like those below, come from the CI run of 5a92a7c.
 
 ## Results
 
-From the CI run of commit 86c5878 (`.ci/run` on a clean clone, 2026-12-25),
+From the CI run of commit 5a92a7c (`.ci/run` on a clean clone, 2026-12-25),
 over the tt, slow and fast corners, both ranges and, where a row asks, six or
 twelve mismatch samples, at gain setting 0 unless the row names another. The
 rows below the line are the project's own.
@@ -78,17 +78,19 @@ rows below the line are the project's own.
 | VGA loop gain at DC, settings 0 and 7 | at least 20 | 1653 | fast, setting 0 |
 | VGA gain against 9 + 3k dB after its repairs | at most 0.3 dB | 0.293 dB | fast, 100 kHz, setting 0 |
 | PSRR at 100 kHz with the VGA, 12 samples | at least 65 dB | 65.25 dB | slow, 100 kHz, sample 1 |
-| Drawn stage 1, extracted, phase margin | at least 45 deg | @DRAWNPM@ | @DRAWNWHERE@ |
+| Drawn stage 1, extracted, phase margin | at least 45 deg | 62.15 deg | slow, 100 kHz |
 
-signoff/gazalf.toml ended @VERDICT1@. signoff/biquad_q1932.toml ended
-@VERDICT2@ on the kit's recommended chip-wide MIM area alone (MIM.gR, in
+signoff/gazalf.toml ended SIGNOFF OPEN: every row of the filter and the VGA
+is met, and only the six rows of the offset calibration, which is not built
+yet, are open, on the pending list. signoff/biquad_q1932.toml ended SIGNOFF
+OPEN on the kit's recommended chip-wide MIM area alone (MIM.gR, in
 signoff/pending). Neither is a sign-off. The planted faults were caught (the
-faults check passed in both). `.ci/run` took @WALL@ s of wall time and
-@CPU@ s of CPU time (user and system) on 8 cores, against an aim of 100
-CPU-minutes that it misses (see doc/results/ci_time.rst).
-The gain stays 0.13 dB inside its limits at mid code with mismatch and
-0.05 dB at the trimmed code, short of the 0.15 dB aimed at after the VGA's
-repairs (signoff/pending). doc/datasheet.rst gives the pins, the operation, every
+faults check passed in both). `.ci/run` took 1019 s of wall time and 6731 s
+(112 minutes) of CPU time, user and system, on 8 cores, over the 100
+CPU-minutes that CI aims at (doc/results/ci_time.rst). The gain stays
+0.13 dB inside its limits at mid code with mismatch and 0.05 dB at the
+trimmed code, short of the 0.15 dB aimed at after the VGA's repairs
+(signoff/pending). doc/datasheet.rst gives the pins, the operation, every
 figure at typical and worst with the run that made it, the VGA, the model,
 the drawn stage and the curves.
 
