@@ -40,13 +40,12 @@ proc in_place {raw core label} {
 set ftenth [expr {[bench::fnom $range] / 10.0}]
 set saves [concat {*}[stage_nodes xdut.xcore.]]
 # Each setting sources the deck again from its own operating point, with the
-# VGA's decoder set for that setting, and drives the gain pins' sources, so
-# no setting solves its operating point from scratch.
+# VGA's decoder set for that setting, and drives the gain pins' sources. The
+# deck itself runs no analysis after its op, because every analysis solves
+# its operating point again, and from scratch that failed in the planted OTA
+# fault at fast.
 set deck [file join $bench::dir filter.sp]
 set nodes [file join $bench::dir filter_nodes.txt]
-# The deck itself runs no analysis after its op: every analysis solves its
-# operating point again, and from scratch that failed in the planted OTA
-# fault at fast.
 set control ".control\nop\nprint all > $nodes\n"
 foreach setting $settings {
     set restart [file join $bench::dir filter_g$setting.sp]

@@ -100,13 +100,7 @@ proc ::gazalf::gain_nodesets {lines setting vdd} {
                 set above [expr {$on(2) && $on(1)}]
             }
             set output [expr {$stack_k == $setting ? 0 : $vdd}]
-            if {$below} {
-                set value 0
-            } elseif {$above} {
-                set value [expr {0.81 * $output}]
-            } else {
-                set value 0
-            }
+            set value [expr {!$below && $above ? 0.81 * $output : 0}]
         }
         lappend result ".nodeset v($path$node)=$value"
     }
