@@ -15,9 +15,11 @@ let period = 1 / ftone
 let tstop = tsettle + 6 * period
 let tstep = period / 200
 let tfrom = tstop - 2 * period
-* Steps capped at a quarter of tstep during the ramp too: with tstep alone
-* the 100 kHz range stopped on 'timestep too small' at 0.9 V of supply.
-let tmax = tstep / 4
+* Steps capped at tstep. A quarter of tstep, once needed in the 100 kHz range
+* against 'timestep too small' at 0.9 V of supply, took about three times as
+* long for gains within 0.0005 dB; every corner and range now runs with tstep
+* (simulator time of the sign-off benches, in doc/results).
+let tmax = tstep
 tran $&tstep $&tstop 0 $&tmax
 let vd = v(outp) - v(outn)
 let vc = (v(outp) + v(outn)) / 2

@@ -3,7 +3,10 @@ source [file join [file dirname [info script]] lib bench.tcl]
 
 set range $env(SIGNOFF_RANGE)
 set fnom [bench::fnom $range]
+bench::probe_start_point
+bench::open_probes
 set code [bench::trim_code]
+bench::session_close probes
 
 # The differential input comes from one source through an ideal balun, so
 # inoise is referred to the differential input.
@@ -15,24 +18,31 @@ Esp sp cm diff 0 0.5
 Esn sn cm diff 0 -0.5
 Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 vdd 0 gazalf
 }
-append body ".control
+# One deck a gain setting, the deck of setting 7 from the start point with the
+# VGA's decoder set for it
+set start $bench::nodeset
+bench::deck noise_g0 $bench::temp [dict create range $range code $code] "$body.control
 noise v(outp,outn) Vdiff dec 20 10 $fnom 1
 setplot noise2
 print all
 noise v(outp,outn) Vdiff dec 20 10 10meg
 echo \"wideband 0 = \$&onoise_total\"
-alterparam gain=7
-reset
+echo bench_done
+.endc"
+bench::run noise_g0
+set bench::nodeset [bench::gain_start_point 7]
+bench::deck noise_g7 $bench::temp [dict create range $range code $code gain 7] "$body.control
 noise v(outp,outn) Vdiff dec 20 10 $fnom
 echo \"input 7 = \$&inoise_total\"
 noise v(outp,outn) Vdiff dec 20 10 10meg
 echo \"wideband 7 = \$&onoise_total\"
 echo bench_done
 .endc"
-bench::deck noise $bench::temp [dict create range $range code $code] $body
-bench::run noise
+bench::run noise_g7
+set bench::nodeset $start
 
-set log [bench::read_file [file join $bench::dir noise.log]]
+set log [bench::read_file [file join $bench::dir noise_g0.log]]
+append log \n [bench::read_file [file join $bench::dir noise_g7.log]]
 if {![regexp -line {^inoise_total = (\S+)} $log -> inoise]} {
     error "noise: no inoise_total in the log"
 }

@@ -4,6 +4,8 @@ source [file join [file dirname [info script]] lib bench.tcl]
 
 set range $env(SIGNOFF_RANGE)
 bench::probe_start_point
+set body [string map [list {Vdd vdd 0 {vdd}} {Vdd vdd 0 DC {vdd} AC 0}] [bench::signal_lines]]
+bench::open_probes $body {outp outn xdut.o3p xdut.o3n}
 set code [bench::trim_code]
 
 # make sweep-psrr sets GAZALF_PSRR_SWEEP for its plot from 1 kHz to 10 MHz
@@ -13,34 +15,28 @@ if {[info exists env(GAZALF_PSRR_SWEEP)] && $env(GAZALF_PSRR_SWEEP)} {
     set analysis "ac lin 1 100k 100k"
 }
 
-# One deck a gain setting, with the input's and the supply's AC levels altered
-# between its two runs, so no reset parses it again. The deck of setting 7
-# starts from the start point with the VGA's decoder set for setting 7, since
-# Newton from the decoder's setting-0 state fell into gmin stepping.
+# Gain setting 0 in the session of probes, whose start point it shares, and
+# setting 7 in a deck of its own from the start point with the VGA's decoder
+# set for it, since Newton from the decoder's setting-0 state fell into gmin
+# stepping. The input's and the supply's AC levels are altered between the
+# two runs of a setting, so no reset parses the deck again.
 proc run_lines {name} {
     global analysis
     set raw [file join $bench::dir $name.raw]
     return "$analysis\nwrite $raw v(outp) v(outn) v(xdut.o3p) v(xdut.o3n)"
 }
-
-set body [string map [list {Vdd vdd 0 {vdd}} {Vdd vdd 0 DC {vdd} AC 0}] [bench::signal_lines]]
-set start $bench::nodeset
-foreach setting {0 7} {
-    if {$setting} {
-        set lines [gazalf::gain_nodesets [lrange [split [string trim [bench::read_file $start]] \n] 1 end] \
-            $setting $bench::vdd]
-        set bench::nodeset [file join $bench::dir start_g$setting.spice]
-        set f [open $bench::nodeset w]
-        puts $f "* start point of this case at gain setting $setting, written by psrr.tcl\n[join $lines \n]"
-        close $f
-    }
-    set control [join [list .control "save outp outn xdut.o3p xdut.o3n" \
-        [run_lines input_g$setting] \
-        "alter vsp acmag = 0\nalter vsn acmag = 0\nalter vdd acmag = 1" [run_lines supply_g$setting] \
-        "echo bench_done" .endc] \n]
-    bench::deck psrr_g$setting $bench::temp [dict create range $range code $code gain $setting] "$body\n$control"
-    bench::run psrr_g$setting
+proc setting_lines {setting} {
+    join [list [run_lines input_g$setting] "alter vsp acmag = 0\nalter vsn acmag = 0\nalter vdd acmag = 1" \
+        [run_lines supply_g$setting]] \n
 }
+
+bench::session_do probes "[bench::case_lines $bench::temp $range $code][setting_lines 0]"
+bench::session_close probes
+set start $bench::nodeset
+set bench::nodeset [bench::gain_start_point 7]
+bench::deck psrr_g7 $bench::temp [dict create range $range code $code gain 7] \
+    "$body\n.control\nsave outp outn xdut.o3p xdut.o3n\n[setting_lines 7]\necho bench_done\n.endc"
+bench::run psrr_g7
 set bench::nodeset $start
 
 # differential gain in dB at 100 kHz

@@ -12,9 +12,11 @@ Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 
 save xdut.xcore.vcm
 let tstop = ramp + 200u
 let tstep = tstop / 2000
-* Steps capped at a quarter of tstep: with tstep alone the 1 ms ramp at the
-* slow corner stopped on 'timestep too small' near 0.96 V of supply.
-let tmax = tstep / 4
+* Steps capped at tstep. A quarter of tstep, once needed by the 1 ms ramp at
+* the slow corner against 'timestep too small' near 0.96 V of supply, took
+* about two and a half times as long for the same vcm; every corner and ramp
+* now runs with tstep (simulator time of the sign-off benches, in doc/results).
+let tmax = tstep
 tran $&tstep $&tstop 0 $&tmax
 meas tran vcm find v(xdut.xcore.vcm) at=$&tstop
 echo "vcm_v = $&vcm"

@@ -13,6 +13,7 @@ bench::probe_start_point
 # trimmed cutoff, so there the code is found by bisection alone and no range
 # is swept.
 set sample [regexp -line {^\.lib \S+ \w+_mismatch$} [bench::read_file $env(SIGNOFF_HEADER)]]
+bench::open_probes {} {outp outn xdut.xcore.vcm}
 if {$sample} {
     set code [bench::trim_code]
     puts "mismatch sample: code by bisection, no sweep of the 16 codes"
@@ -29,14 +30,12 @@ if {$sample} {
     set cutoffs [bench::sweep_cutoffs sweep]
 }
 
-# the chosen code at each temperature
+# the chosen code at each temperature, in the session of probes
 set errors {}
 set gains {}
 foreach temp {-40 27 85} {
     set name hold_[string map {- m} $temp]
-    set control ".control\nsave outp outn v(xdut.xcore.vcm)\nop\nprint v(xdut.xcore.vcm)\n[bench::ac_lines $name]echo bench_done\n.endc"
-    bench::deck $name $temp [dict create range $range code $code] "[bench::signal_lines]\n$control"
-    bench::run $name
+    set text [bench::session_do probes "[bench::case_lines $temp $range $code]op\nprint v(xdut.xcore.vcm)\n[bench::ac_lines $name]"]
     lassign [bench::gain_db $name.raw] freqs gain
     set fc [gazalf::f3db $freqs $gain]
     lappend errors [expr {100.0 * abs($fc / $fnom - 1.0)}]
@@ -44,11 +43,12 @@ foreach temp {-40 27 85} {
     foreach f $freqs g $gain {
         if {$f >= 10.0 && $f <= $fnom / 2.0} {lappend gains $g}
     }
-    if {![regexp -line {v\(xdut\.xcore\.vcm\) = (\S+)} [bench::read_file [file join $bench::dir $name.log]] -> vcm]} {
+    if {![regexp -line {v\(xdut\.xcore\.vcm\) = (\S+)} $text -> vcm]} {
         error "trim: no vcm in the $temp C run"
     }
     gazalf::figure vcm_[string map {- m} $temp]c_v $vcm
 }
+bench::session_close probes
 
 gazalf::figure trim_code $code
 gazalf::figure fc_err_pct [lindex [gazalf::worst $errors max] 0]

@@ -47,6 +47,10 @@ test nodesets-1.2 {negative values keep their sign} -body {
     gazalf::nodesets "xdut.o1p = -1.5e-01\n" 1
 } -result {{.nodeset v(xdut.o1p)=-1.5e-01}}
 
+test nodesets-1.7 {nodes at exactly 0 V and node 1 of a MIM capacitor left out} -body {
+    gazalf::nodesets "a = 2.0\nfloat = 0.000000e+00\nlow = 1.9e-12\nxc.1 = 2.0\nxc.10 = 1.0\n" 1
+} -result {{.nodeset v(a)=2.0} {.nodeset v(low)=1.9e-12} {.nodeset v(xc.10)=1.0}}
+
 test nodesets-1.3 {a line that is no node voltage} -body {
     gazalf::nodesets "a = 2.0\nNo. of Data Rows : 1\n" 1
 } -returnCodes error -result {nodesets: unparsed line 'No. of Data Rows : 1'}
@@ -108,7 +112,7 @@ test restart-2.5 {missing node dump} -body {
 } -returnCodes error -match glob -result {Error: restart: couldn't open*}
 
 # A start point of the VGA's decoder at setting 0: line 0 high, the other
-# lines low, every bit low, stack 0 pulled down and stack 3 up.
+# lines low, every bit low, stack 0 pulled down and stacks 3 and 1 up.
 set decoder {}
 foreach k {0 1 2 3 4 5 6 7} {
     lappend decoder ".nodeset v(xdut.xcore.x4.d$k)=[expr {$k == 0 ? 3.3 : 0}]"
@@ -117,7 +121,8 @@ foreach k {0 1 2 3 4 5 6 7} {
 foreach b {0 1 2} {
     lappend decoder ".nodeset v(xdut.xcore.x4.g${b}n)=3.3" ".nodeset v(xdut.xcore.x4.g${b}b)=0"
 }
-lappend decoder ".nodeset v(xdut.xcore.x4.n3a)=2.7" ".nodeset v(xdut.xcore.x4.n0a)=0" ".nodeset v(xdut.xcore.outp)=1.65"
+lappend decoder ".nodeset v(xdut.xcore.x4.n3a)=2.7" ".nodeset v(xdut.xcore.x4.n0a)=0" ".nodeset v(xdut.xcore.x4.n1b)=2.6" \
+    ".nodeset v(xdut.xcore.x4.n0b)=0" ".nodeset v(xdut.xcore.outp)=1.65"
 
 proc nodeset_value {lines node} {
     foreach line $lines {
@@ -133,12 +138,23 @@ test gain-1.1 {setting 6: its line high, line 0 low, bits 1 and 2 set} -body {
     lmap node {d6 d6b d0 d0b g0n g0b g1n g1b g2n g2b} {nodeset_value $lines xdut.xcore.x4.$node}
 } -result {3.0 0 0 3.0 3.0 0 0 3.0 0 3.0}
 
-test gain-1.2 {the chosen stack low, another a threshold under its output, analog nodes kept} -body {
+test gain-1.2 {the chosen stack low, another at the start point's high level, analog nodes kept} -body {
     set lines [gazalf::gain_nodesets $decoder 3 3.3]
-    lmap node {xdut.xcore.x4.n3a xdut.xcore.x4.n0a xdut.xcore.outp} {
+    lmap node {xdut.xcore.x4.n3a xdut.xcore.x4.n0a xdut.xcore.x4.n1b xdut.xcore.outp} {
         format %.3f [nodeset_value $lines $node]
     }
-} -result {0.000 2.673 1.650}
+} -result {0.000 2.700 0.000 1.650}
+
+test gain-1.3 {setting 1: both inner nodes of stack 0 high, each at its own level} -body {
+    set lines [gazalf::gain_nodesets $decoder 1 3.3]
+    lmap node {xdut.xcore.x4.n0b xdut.xcore.x4.n1b xdut.xcore.x4.n0a} {
+        format %.3f [nodeset_value $lines $node]
+    }
+} -result {2.600 0.000 2.700}
+
+test gain-2.3 {a start point with no high inner node fails} -body {
+    gazalf::gain_nodesets [lsearch -all -inline -not $decoder *n1b*] 1 3.3
+} -returnCodes error -match glob -result {*no inner node b of the decoder's stacks is high*}
 
 test gain-2.1 {a setting out of range fails} -body {
     gazalf::gain_nodesets $decoder 8 3.3

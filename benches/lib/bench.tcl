@@ -11,6 +11,8 @@ namespace eval bench {
     variable vref $::env(SIGNOFF_VREF)
     # .nodeset file of this case's start point, once start_point has run
     variable nodeset {}
+    # open ngspice sessions: name to pipe and log
+    variable sessions {}
 }
 
 proc bench::read_file {path} {
@@ -84,11 +86,74 @@ proc bench::run {name} {
     # line-buffered, so that a note on stderr never splits a printed line
     set status [catch {exec stdbuf -oL ngspice -b [file join $dir $name.sp] >& $log} message]
     set text [read_file $log]
-    if {[regexp -line {^(Error|.*[Ff]atal|.*simulation\(s\) aborted|.*Timestep too small|.*doAnalyses:).*$} $text line]} {
+    if {[set line [failed_line $text]] ne {}} {
         error "bench: $name: $line"
     }
     if {![string match *bench_done* $text]} {
         error "bench: $name: ngspice did not finish ($message)"
+    }
+}
+
+# Lines of ngspice's output that void a run
+proc bench::failed_line {text} {
+    if {[regexp -line {^(Error|.*[Ff]atal|.*simulation\(s\) aborted|.*Timestep too small|.*doAnalyses:|.*no such command).*$} $text line]} {
+        return $line
+    }
+    return {}
+}
+
+# A session: one ngspice in pipe mode on the deck NAME.sp, which parses the
+# deck once and then runs the commands that session_do sends it, so that
+# the runs of a search do not each parse the kit's models again. Everything
+# it prints goes to NAME.log; a line that voids a run fails the bench.
+proc bench::session_open {name} {
+    variable dir
+    variable sessions
+    set log [open [file join $dir $name.log] w]
+    # line-buffered, as in run, so that each marker comes as it is echoed
+    set pipe [open "|stdbuf -oL -eL ngspice -p [file join $dir $name.sp] 2>@1" r+]
+    fconfigure $pipe -buffering line
+    dict set sessions $name [list $pipe $log]
+    session_do $name {}
+}
+
+# Sends the commands and waits for their output, up to a marker echoed after
+# them. ngspice's prompt echoes each command, marker included, on a line of
+# its own, so the marker is known by a line that holds nothing else.
+proc bench::session_do {name commands} {
+    variable sessions
+    lassign [dict get $sessions $name] pipe log
+    puts $pipe "$commands\necho bench_step_end"
+    set text {}
+    while {[gets $pipe line] >= 0} {
+        if {$line eq "bench_step_end"} {
+            puts -nonewline $log $text
+            flush $log
+            if {[set line [failed_line $text]] ne {}} {
+                error "bench: $name: $line"
+            }
+            return $text
+        }
+        append text $line \n
+    }
+    puts -nonewline $log $text
+    close $log
+    catch {close $pipe} message
+    dict unset sessions $name
+    error "bench: $name: ngspice ended in a session ($message)"
+}
+
+proc bench::session_close {name} {
+    variable sessions
+    session_do $name {echo bench_done}
+    lassign [dict get $sessions $name] pipe log
+    puts $pipe quit
+    set text [read $pipe]
+    puts -nonewline $log $text
+    close $log
+    dict unset sessions $name
+    if {[catch {close $pipe} message]} {
+        error "bench: $name: ngspice did not quit ($message)"
     }
 }
 
@@ -109,6 +174,24 @@ proc bench::start_point {temp params} {
     puts $f "* start point of this case, written by bench::start_point\n[join $lines \n]"
     close $f
     set nodeset $path
+}
+
+# The start point with the VGA's decoder set for a gain setting, written
+# beside the case's start point, for a deck run at that setting: Newton from
+# the decoder's state at setting 0 fell into gmin stepping.
+proc bench::gain_start_point {setting} {
+    variable dir
+    variable nodeset
+    variable vdd
+    if {$nodeset eq {}} {
+        error "bench: gain_start_point before start_point"
+    }
+    set lines [gazalf::gain_nodesets [lrange [split [string trim [read_file $nodeset]] \n] 1 end] $setting $vdd]
+    set path [file join $dir start_g$setting.spice]
+    set f [open $path w]
+    puts $f "* start point of this case at gain setting $setting, written by bench::gain_start_point\n[join $lines \n]"
+    close $f
+    return $path
 }
 
 # Differential gain in dB from a raw file of an AC run with v(outp) and v(outn).
@@ -181,11 +264,25 @@ proc bench::trim_search {} {
     return [list [gazalf::trim_pick $codes $cutoffs [fnom 1]] $cutoffs]
 }
 
-# The cutoff of one code at 27 C in the high range, from a run of its own
+# Control lines that set the conditions of a case in a session: the code and
+# range pins' sources as the parameters code and range set them in the
+# fixture, and the temperature. ngspice's option temp moves the OSDI models
+# too: a trim case's hold runs at -40 and 85 C after one at 27 C gave the raw
+# files of the decks with .temp, to the last bit.
+proc bench::case_lines {temp range code} {
+    variable vdd
+    set lines "option temp=$temp\nalter vrange dc = [expr {$range * $vdd}]\n"
+    foreach bit [split [format %04b $code] {}] pin {3 2 1 0} {
+        append lines "alter vc$pin dc = [expr {$bit * $vdd}]\n"
+    }
+    return $lines
+}
+
+# The cutoff of one code at 27 C in the high range, from an AC run in the
+# session of probes
 proc bench::probe_cutoff {code} {
     set name probe_c$code
-    deck $name 27 [dict create range 1 code $code] "[signal_lines]\n.control\nsave outp outn\n[cutoff_lines $name 1]echo bench_done\n.endc"
-    run $name
+    session_do probes "[case_lines 27 1 $code][cutoff_lines $name 1]"
     lassign [gain_db $name.raw] freqs gain
     gazalf::f3db $freqs $gain
 }
@@ -196,13 +293,26 @@ proc bench::probe_start_point {} {
     start_point 27 [dict create range 1 code 8]
 }
 
-# The trim code alone, by bisection: five runs or so in place of the sixteen
-# codes of trim_search, for the benches that need only the code.
+# The session of probes: the probes' conditions, the given signal lines and
+# saved nodes, from the probes' start point. A bench runs its trim search in
+# it and then its own analyses at other conditions (case_lines), where they
+# share its start point, and closes it.
+proc bench::open_probes {{body {}} {saves {outp outn}}} {
+    if {$body eq {}} {
+        set body [signal_lines]
+    }
+    deck probes 27 [dict create range 1 code 8] "$body\n.control\nsave $saves\n.endc"
+    session_open probes
+}
+
+# The trim code alone, by bisection in the open session of probes: five AC
+# runs or so in place of the sixteen codes of trim_search, for the benches
+# that need only the code.
 proc bench::trim_code {} {
     set codes {}
     for {set code 0} {$code < 16} {incr code} {lappend codes $code}
     lassign [gazalf::trim_bisect bench::probe_cutoff $codes [fnom 1]] code asked
-    puts "trim code $code from $asked runs"
+    puts "trim code $code from $asked AC runs"
     return $code
 }
 

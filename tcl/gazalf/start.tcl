@@ -16,6 +16,15 @@ proc ::gazalf::nodesets {text {minimum 100}} {
         if {[string first # $name] >= 0} {
             continue
         }
+        # Nodes that Newton needs no start for: a node at exactly 0 V is held
+        # there by a source or has no DC path but ngspice's rshunt (the
+        # extraction's floating metal, the resistors' thermal nodes), and node
+        # 1 of the kit's cap_cmim follows its terminal through 55 mOhm. Each
+        # .nodeset costs a walk of every node at every iteration in which the
+        # nodesets hold, so these were half of each analysis's time.
+        if {$value == 0.0 || [string match *.1 $name]} {
+            continue
+        }
         lappend lines ".nodeset v($name)=$value"
     }
     if {[llength $lines] < $minimum} {
@@ -74,7 +83,23 @@ proc ::gazalf::gain_nodesets {lines setting vdd} {
     if {![is_finite $vdd] || $vdd <= 0} {
         error "gain_nodesets: supply '$vdd' is not a positive number"
     }
-    set pattern {^\.nodeset v\((\S*\.x4\.)(d([0-7])(b?)|g([012])([nb])|n([0-7])([ab]))\)=}
+    set pattern {^\.nodeset v\((\S*\.x4\.)(d([0-7])(b?)|g([012])([nb])|n([0-7])([ab]))\)=(\S+)$}
+    # A stack's inner node that is a threshold under its output lies there
+    # with the body effect of the corner, which no fixed fraction of the
+    # supply gives (0.81 of it put Newton into gmin stepping at the slow
+    # corner), so it is taken from the highest such node of the start point:
+    # at every setting some stacks hold each inner node high.
+    array set high {a 0 b 0}
+    foreach line $lines {
+        if {[regexp $pattern $line -> - - - - - - - inner value] && $inner ne {} && $value > $high($inner)} {
+            set high($inner) $value
+        }
+    }
+    foreach inner {a b} {
+        if {$high($inner) < 0.5 * $vdd} {
+            error "gain_nodesets: no inner node $inner of the decoder's stacks is high in the start point"
+        }
+    }
     set found 0
     set result {}
     foreach line $lines {
@@ -99,8 +124,7 @@ proc ::gazalf::gain_nodesets {lines setting vdd} {
                 set below $on(0)
                 set above [expr {$on(2) && $on(1)}]
             }
-            set output [expr {$stack_k == $setting ? 0 : $vdd}]
-            set value [expr {!$below && $above ? 0.81 * $output : 0}]
+            set value [expr {!$below && $above ? $high($inner) : 0}]
         }
         lappend result ".nodeset v($path$node)=$value"
     }
