@@ -13,8 +13,8 @@ offset calibration, which is not built yet, and stand in signoff/pending.
 V1 to V6 came from a review of the first VGA, with its supply split by block
 and its outputs run onto an ADC's sampling network, and P1 to P5 from a
 review of the plan for the drawn macro and power-down, of which only P3 is
-worked on yet. Figures of M1 and M2 come from the CI run of commit c9541f4,
-and figures of V1 to V6 and P3 from the CI run of 5a92a7c, unless another run
+covered yet. Figures of M1 and M2 come from the CI run of commit c9541f4,
+and figures of V1 to V6 from the CI run of 5a92a7c, unless another run
 is named.
 
 .. list-table::
@@ -302,7 +302,11 @@ is named.
        start point sets the VGA's decoder for the setting a deck runs. On
        the old VGA this cut the five largest benches from 7916 s to 3469 s,
        but the repaired VGA's operating points cost more, and CI took 112
-       CPU-minutes, over the 100 aimed at, so the fault stands in
-       signoff/pending.
+       CPU-minutes (CI run of 5a92a7c). Start points then left out the
+       nodes that need no start and took the decoder's levels from
+       themselves, the trim searches ran in one ngspice session a case, and
+       func and startup stepped at their print step: CI took 73
+       CPU-minutes and 715 s on 8 cores (CI run of d90df2e), with no figure
+       moved by a hundredth of its margin.
      - .ci/run prints its CPU time; doc/results/ci_time.rst gives the
        seconds of each bench (make ci-time)

@@ -20,13 +20,17 @@ Cause
   were never counted in the budget.
 
 Fix
-  Partial. gazalf::gain_nodesets sets the start point's decoder for the
-  setting a deck runs, and the vga bench, the psrr bench (one deck a
-  setting) and the model bench's filter deck use it, which took the gmin
-  steppings of a vga run with mismatch from 3 or 4 to at most one beyond
-  its first operating point. CI still misses the 100 CPU-minutes it aims
-  at. What is left to try: a cheaper first operating point, which still
-  costs 5 to 7 s of gmin stepping in every run; the vga bench's eight
-  restarts, each of which parses the whole deck again; and the transient
-  steps of func and startup, whose caps were set for the 100 kHz range's
-  ramp and hold in both ranges.
+  gazalf::gain_nodesets sets the start point's decoder for the setting a
+  deck runs, and the vga bench, the psrr bench (one deck a setting) and the
+  model bench's filter deck use it. That alone left CI at 112 CPU-minutes
+  (CI run of 5a92a7c). Then, with no circuit changed (commit d90df2e): a
+  start point leaves out the nodes that need no start (at exactly 0 V, and
+  node 1 of each cap_cmim), since ngspice walks every node for each
+  .nodeset at every iteration while they hold; the decoder's inner nodes
+  start at the level the start point itself shows, where 0.81 of the supply
+  had sent 3 of 8 settings into gmin stepping at the slow corner; trim, psrr
+  and noise run their trim search, and trim and psrr their runs that share
+  its start point, in one ngspice session; noise starts from a start point;
+  and func and startup step at their print step. CI took 4408 s (73
+  CPU-minutes) and 715 s on 8 cores (CI run of d90df2e), every figure within
+  a hundredth of its margin of the run before (doc/results/ci_time.rst).

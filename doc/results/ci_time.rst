@@ -3,7 +3,7 @@
 Simulator time of the sign-off benches
 ======================================
 
-Run: ``.ci/run`` on commit 5a92a7c, 2026-12-25.
+Run: ``.ci/run`` on commit d90df2e, 2026-12-25.
 
 No run records its CPU time, so the seconds below are wall time: for each
 run, from the first file written in its folder to the last, to the whole
@@ -14,19 +14,19 @@ run's CPU time.
 .. csv-table::
    :header: Bench, Runs, Seconds, Seconds a run
 
-   psrr, 72, 1407, 19.5
-   trim, 42, 1172, 27.9
-   vga, 42, 1132, 27.0
-   thd, 36, 633, 17.6
-   func, 6, 452, 75.3
-   startup, 6, 337, 56.2
-   model, 6, 296, 49.3
-   stab, 9, 265, 29.4
-   noise, 6, 243, 40.5
-   op, 3, 46, 15.3
-   supply, 2, 40, 20.0
-   ac, 6, 35, 5.8
-   Total, 236, 6058,
+   psrr, 72, 852, 11.8
+   vga, 42, 800, 19.0
+   trim, 42, 664, 15.8
+   thd, 36, 617, 17.1
+   stab, 9, 231, 25.7
+   model, 6, 225, 37.5
+   func, 6, 138, 23.0
+   startup, 6, 115, 19.2
+   noise, 6, 81, 13.5
+   op, 3, 51, 17.0
+   ac, 6, 40, 6.7
+   supply, 2, 36, 18.0
+   Total, 236, 3850,
 
 .. Kept by hand below. benches/ci_time.tcl carries this part over unchanged.
 
@@ -98,8 +98,78 @@ With the two-stage VGA
 
 That estimate did not hold. It scaled only the five benches above, and the
 two-stage VGA's operating points cost more in every deck (failure note on
-CI over 100 CPU-minutes with the repaired VGA). The table at the top of
-this file is the CI run with the two-stage VGA; ``.ci/run`` printed its
-own CPU time, 6731 s, and its wall time, 1019 s, on 8 cores, over
-the 100 CPU-minutes that CI aims at. On a machine of 2 cores that comes to
-about 56 minutes, within the 120 that a run may take.
+CI over 100 CPU-minutes with the repaired VGA). ``.ci/run`` on commit
+5a92a7c, the first with the two-stage VGA, printed its own CPU time, 6731 s
+(112 minutes), and its wall time, 1019 s, on 8 cores, over the 100
+CPU-minutes that CI aims at.
+
+Shortened on the two-stage VGA
+------------------------------
+
+Commit d90df2e changed how the benches reach their operating points and how
+many times they parse a deck, and nothing in the circuits:
+
+- A start point leaves out the nodes that Newton needs no start for: nodes
+  at exactly 0 V (held by a source, or floating but for ngspice's rshunt,
+  such as the extraction's unconnected metal and the resistors' thermal
+  nodes) and node 1 of each cap_cmim, which follows its terminal through
+  55 mOhm. ngspice walks every node of the circuit for each .nodeset at every
+  iteration in which the nodesets hold, so these had cost about half of
+  every analysis's operating point.
+- The VGA decoder's inner nodes that sit a threshold under their stack's
+  output start at that level as the start point itself shows it, where a
+  fixed 0.81 of the supply had put Newton into gmin stepping at 3 of the 8
+  settings at the slow corner.
+- trim, psrr and noise run their trim search, and trim its runs at -40, 27
+  and 85 C and psrr its setting-0 runs, in one ngspice session on one parsed
+  deck (ngspice in pipe mode, driven by benches/lib/bench.tcl); noise starts
+  from a start point and runs setting 7 from one with the decoder set, where
+  every one of its probes and its setting-7 run had been gmin stepping.
+- func and startup cap their step at the print step, where a quarter of it
+  had taken three times as long (failure note on the start-up run stopped
+  at the slow corner).
+
+``.ci/run`` on a clean clone of d90df2e printed a CPU time of 4408 s (73
+minutes) and a wall time of 715 s on 8 cores; on a machine of 2 cores that
+comes to about 37 minutes.
+
+.. csv-table:: Seconds by bench, CI runs of 5a92a7c and d90df2e
+   :header: Bench, Runs, 5a92a7c (s), d90df2e (s)
+
+   psrr, 72, 1407, 852
+   vga, 42, 1132, 800
+   trim, 42, 1172, 664
+   thd, 36, 633, 617
+   stab, 9, 265, 231
+   model, 6, 296, 225
+   func, 6, 452, 138
+   startup, 6, 337, 115
+   noise, 6, 243, 81
+   op, 3, 46, 51
+   ac, 6, 35, 40
+   supply, 2, 40, 36
+   Total, 236, 6058, 3850
+
+Every row of signoff/gazalf.toml was read at every case of the two CI runs.
+Its least-margin case is the same in both, with the same figure to the digits
+printed, except in the rows below; no figure of any case moved by as much as
+a hundredth of its row's margin (the margin being the distance of the row's
+worst figure in the run of 5a92a7c to its limit).
+
+.. csv-table:: Rows with a figure that moved
+   :header: Row, Case of the largest change, 5a92a7c, d90df2e, Margin
+
+   function, "fast range=1", 8.7139 dB, 8.71349 dB, 0.2093 dB
+   function_typical, "tt range=0", 8.9456 dB, 8.94543 dB, 0.4456 dB
+   thd_vga, "slow gain=7 range=0", -123.227 dBc, -123.106 dBc, 48.82 dB
+   thd, "fast code=0 range=0", change of 0.0002 dB, , 15.92 dB
+   thd_mismatch, "slow code=0 range=1 sample 3", change of 0.0001 dB, , 4.824 dB
+   pm_bias, tt, 67.8886 deg, 67.8885 deg, 22.89 deg
+   model_cutoff, "slow range=1", change of 1e-06 %, , 2.559 %
+   vga_cutoff_shift, "slow range=1", change of 1e-06 %, , 1.693 %
+
+The func and startup figures moved with the step cap; the THD figures and
+pm_bias because their operating points, solved again from a start point
+with fewer nodesets, differ within ngspice's tolerances. The comparison was
+made by a script outside the project on the two runs' report.json and
+values.csv.

@@ -85,9 +85,12 @@ is met, and only the six rows of the offset calibration, which is not built
 yet, are open, on the pending list. signoff/biquad_q1932.toml ended SIGNOFF
 OPEN on the kit's recommended chip-wide MIM area alone (MIM.gR, in
 signoff/pending). Neither is a sign-off. The planted faults were caught (the
-faults check passed in both). `.ci/run` took 1019 s of wall time and 6731 s
-(112 minutes) of CPU time, user and system, on 8 cores, over the 100
-CPU-minutes that CI aims at (doc/results/ci_time.rst). The gain stays
+faults check passed in both). That run's `.ci/run` took 6731 s (112
+minutes) of CPU time, over the 100 CPU-minutes that CI aims at. The CI run
+of commit d90df2e, with the benches shortened and the circuits unchanged,
+gave the same verdicts and every figure of the table above to the digits
+printed, and took 715 s of wall time and 4408 s (73 minutes) of CPU time,
+user and system, on 8 cores (doc/results/ci_time.rst). The gain stays
 0.13 dB inside its limits at mid code with mismatch and 0.05 dB at the
 trimmed code, short of the 0.15 dB aimed at after the VGA's repairs
 (signoff/pending). doc/datasheet.rst gives the pins, the operation, every
