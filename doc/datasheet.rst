@@ -699,10 +699,9 @@ Crossings
 ---------
 
 Outside CI, trim, stab and op ran at the crossings of the corners, with
-stage 1 from its extraction and the VGA in place at gain setting 0 (stab
-also opens its loops at setting 7), by ``make crossings`` on commit 294507d,
-whose circuits are those of c9541f4. That was the first VGA, before its
-repair; the crossings were not run again with the two-stage VGA:
+stage 1 from its extraction and the two-stage VGA in place at gain setting 0
+(stab also opens its loops at setting 7), by ``make crossings`` on commit
+c6f604f, whose circuits are those of 5a92a7c:
 
 .. code-block:: text
 
@@ -726,58 +725,59 @@ mismatch, since the crossings run no samples.
      - op_margin
    * - ff, 3.0 V, 85 C, fast passives
      - 1
-     - 3.42%
-     - 8.69 to 9.06 dB
+     - 3.41%
+     - 8.58 to 8.91 dB
      - 2.71 to 3.48%
      - 61.5 deg
      - 68.3 deg
      - 0.110 V
    * - ss, 3.0 V, -40 C, fast passives
      - 1
-     - 3.17%
-     - 8.70 to 9.10 dB
+     - 3.16%
+     - 8.54 to 8.90 dB
      - 2.59 to 3.46%
-     - 57.5 deg
+     - 57.4 deg
      - 63.4 deg
      - 0.143 V
    * - ff, 3.6 V, 85 C, slow passives
      - 13
      - 3.47%
-     - 8.75 to 9.31 dB
+     - 8.68 to 9.19 dB
      - 2.68 to 3.39%
      - 66.1 deg
-     - 71.4 deg
+     - 71.3 deg
      - 0.115 V
    * - sf, 3.3 V, 27 C
      - 8
-     - 3.71%
-     - 8.93 to 9.27 dB
+     - 3.69%
+     - 8.83 to 9.13 dB
      - 2.67 to 3.43%
      - 62.0 deg
-     - 68.0 deg
+     - 67.9 deg
      - 0.135 V
    * - fs, 3.3 V, 27 C
      - 8
-     - 3.54%
-     - 8.93 to 9.27 dB
+     - 3.52%
+     - 8.84 to 9.13 dB
      - 2.71 to 3.45%
      - 61.8 deg
-     - 67.9 deg
+     - 67.8 deg
      - 0.134 V
 
-The common-mode margins are 81.0 deg or more at every crossing. The supply
-current at code 8 reaches 5.18 mA at ss, 3.0 V, -40 C with fast passives and
+The common-mode margins are 80.9 deg or more at every crossing. The supply
+current at code 8 reaches 5.16 mA at ss, 3.0 V, -40 C with fast passives and
 5.11 mA at ff, 3.0 V, 85 C; the supply row bounds the current at tt only.
+The gain at the trimmed code comes closest to its limit at ss, 3.0 V, -40 C
+with fast passives, 0.041 dB above 8.5 dB in the 100 kHz range.
 Two crossings needed repairs before the VGA came in, when they were first
 run. At ff, 3.0 V, 85 C the OTA's MPX in stage 1 had no saturation margin,
 and at ss, 3.0 V, -40 C with fast passives the bias follower M3 had 0.084 V
 and the gain at the trimmed code fell to 8.61 dB. Both were mended (failure
 notes on saturation margins and on the droop at the end codes). Neither is
-a corner of signoff/gazalf.toml. The sign-off rows took 1253 s at three
-corners in the CI run of c9541f4, and ``make crossings`` took 443 s on 8
-cores for the five crossings, so adding them would bring CI to about 33
-minutes, over the 30 minutes it aims at. Both stand in signoff/pending with
-these figures.
+a corner of signoff/gazalf.toml. ``make crossings`` took 124 s on 8 cores
+and about 14 CPU-minutes for the five crossings, which the offset
+calibration's benches need of the 100 CPU-minutes CI aims at (CI run of
+d90df2e took 73); both stand in signoff/pending with these figures.
 
 Drawn stage 1
 -------------
