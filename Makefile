@@ -6,11 +6,11 @@ export PDK := ihp-sg13g2
 PYTHON_EXE := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 export PYTHON_EXE
 
-LEAVES := ota bias tune_dac tune_servo range_driver vga
+LEAVES := ota bias tune_dac tune_servo range_driver vga level_up level_down
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 
-.PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change vga-alone sampling gain-change sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings ci-time clean
+.PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change vga-alone sampling gain-change sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings cells ci-time clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -155,6 +155,10 @@ CI_TIME_RUNS ?= build/signoff/gazalf/spec
 CI_TIME_COMMAND ?= signoff run $(CONFIG)
 ci-time:
 	GAZALF_COMMIT=$(COMMIT) tclsh benches/ci_time.tcl $(CI_TIME_RUNS) doc/results/ci_time.rst "$(CI_TIME_COMMAND)"
+
+# the calibration's small cells alone at tt, slow and fast, outside CI
+cells: netlist
+	signoff sim benches/cells.toml level_shift --corner tt,slow,fast --out build/cells
 
 # trim, stab and op at the crossings of the corners, outside CI
 CROSSINGS := ff_3v0_hot,ss_3v0_cold_fast_passives,ff_3v6_hot_slow_passives,sf,fs
