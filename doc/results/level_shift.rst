@@ -17,7 +17,7 @@ bench. The keeper case starts a level_up with its latch set high, vddd at
    "level_up delay, falling (ns)", 1.47, 2.33, 1.10
    "level_down delay, rising (ns)", 0.61, 1.30, 0.40
    "level_down delay, falling (ns)", 0.80, 1.35, 0.60
-   "vdd current of one level_up and one level_down, idle (nA)", 59.2, 54.7, 65.2
+   "vdd current of a level_up with vddd present, idle (nA)", 59.2, 54.7, 65.2
    "vdd current of a level_up with vddd absent (nA)", 0.09, 0.08, 0.33
    "level_up output with vddd absent (V)", 0.000, 0.000, 0.000
 
