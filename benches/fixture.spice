@@ -4,6 +4,7 @@
 .include $ROOT/spice/biquad_q0707.spice
 .include $ROOT/spice/biquad_q0518.spice
 .include $ROOT/spice/gazalf.spice
+.include $ROOT/spice/dcoc_held.spice
 
 .param range=1 code=8 gain=0 tpins=1n pinramp=0
 .param bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
@@ -14,6 +15,15 @@
 
 * reference
 Vref vref 0 {vref}
+
+* calibration pins on vddd: reset held low, no clock, no calibration. With
+* vddd_late, vddd stays at 0 V in a transient until then.
+.param vddd_late=0
+Vvddd vddd 0 DC {vddd} PWL(0 {vddd * (vddd_late <= 0)} {max(vddd_late, 1n)} {vddd * (vddd_late <= 0)}
++ {max(vddd_late, 1n) + 1u} {vddd})
+Vrst rst_n 0 0
+Vclk clk 0 0
+Vcal cal 0 0
 
 * range, code and gain pins through 1 k, at their level from t = 0, or ramped
 * with the supply (pinramp=1, tpins the ramp time)

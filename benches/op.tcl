@@ -6,8 +6,10 @@ source [file join [file dirname [info script]] lib bench.tcl]
 # sel, sel_b or vtune), the VGA's gain switches, their decoder and its
 # inverters (gates on the gain pins, their buffered lines or the decoder's
 # lines) and the always-on switches beside Rin, the servo's replica and the
-# bias start-up, and the drawn stage's dummies (drain on source).
-set skip_cells {tune_dac range_driver}
+# bias start-up, the drawn stage's dummies (drain on source), and the logic
+# cells of the offset calibration (the level shifters and the comparator,
+# whose devices are switches, idle or in reset while no calibration runs).
+set skip_cells {tune_dac range_driver level_up level_down comparator}
 set skip_gates {sel sel_b vtune gain2 gain1 gain0 g2n g2b g1n g1b g0n g0b}
 foreach k {0 1 2 3 4 5 6 7} {
     lappend skip_gates d$k d${k}b

@@ -13,6 +13,9 @@ namespace eval bench {
     variable nodeset {}
     # open ngspice sessions: name to pipe and log
     variable sessions {}
+    # view of the calibration logic in the decks: held (in reset, or at a
+    # held code) or cosim (the RTL through d_cosim)
+    variable logic held
 }
 
 proc bench::read_file {path} {
@@ -35,6 +38,7 @@ proc bench::header {temp} {
 # such as a drawn stage from its extraction
 proc bench::fixture {} {
     variable root
+    variable logic
     set netlist [string tolower [read_file $::env(SIGNOFF_NETLIST)]]
     set text {}
     foreach line [split [read_file [file join $root benches fixture.spice]] \n] {
@@ -42,7 +46,7 @@ proc bench::fixture {} {
                 && [regexp -line "^\\.subckt $cell\\s" $netlist]} {
             continue
         }
-        lappend text [string map [list {$ROOT} $root] $line]
+        lappend text [string map [list {$ROOT} $root spice/dcoc_held.spice spice/dcoc_$logic.spice] $line]
     }
     return [join $text \n]
 }
@@ -226,7 +230,7 @@ proc bench::signal_lines {} {
 Vdd vdd 0 {vdd}
 Vsp sp 0 DC 1.65 AC 0.5
 Vsn sn 0 DC 1.65 AC -0.5
-Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 vdd 0 gazalf
+Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 cal clk rst_n done vdd vddd 0 gazalf
 }
 }
 
