@@ -10,6 +10,7 @@ LEAVES := ota bias tune_dac tune_servo range_driver vga
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 
+.PHONY: logic logic-lint cosim cosim-check flow
 .PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change vga-alone sampling gain-change sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings ci-time clean
 all: netlist
 
@@ -160,6 +161,32 @@ ci-time:
 CROSSINGS := ff_3v0_hot,ss_3v0_cold_fast_passives,ff_3v6_hot_slow_passives,sf,fs
 crossings: netlist model layout lvs-netlist extract
 	signoff sim benches/crossings.toml trim stab op --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# calibration logic: the Icarus testbench and reset test, lint, the design
+# compiled for ngspice's d_cosim with its check deck, and the stock flow
+logic:
+	tclsh benches/logic.tcl
+
+logic-lint:
+	verilator --lint-only -Wall rtl/dcoc.sv
+	verilator --lint-only -Wall --top-module dcoc_cosim rtl/dcoc_cosim.sv rtl/dcoc.sv
+
+cosim: build/cosim/dcoc
+
+build/cosim/dcoc: rtl/dcoc_cosim.sv rtl/dcoc.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ rtl/dcoc_cosim.sv rtl/dcoc.sv
+
+cosim-check: build/cosim/dcoc
+	sed 's|\$$ROOT|$(CURDIR)|g' benches/dcoc_cosim_check.sp > build/cosim/dcoc_cosim_check.sp
+	printf 'set num_threads=1\n' > build/cosim/.spiceinit
+	cd build/cosim && SPICE_USERINIT_DIR=$(CURDIR)/build/cosim ngspice -b dcoc_cosim_check.sp > dcoc_cosim_check.log 2>&1 \
+	  || { tail -20 dcoc_cosim_check.log; exit 1; }
+	@grep '^cosim_' build/cosim/dcoc_cosim_check.log
+	@grep -q '^cosim_failures = 0$$' build/cosim/dcoc_cosim_check.log
+
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build
