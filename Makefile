@@ -10,7 +10,7 @@ LEAVES := ota bias tune_dac tune_servo range_driver vga
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 
-.PHONY: logic logic-lint cosim cosim-check flow
+.PHONY: logic logic-lint logic-samples cosim cosim-check flow
 .PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change vga-alone sampling gain-change sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings ci-time clean
 all: netlist
 
@@ -166,6 +166,21 @@ crossings: netlist model layout lvs-netlist extract
 # compiled for ngspice's d_cosim with its check deck, and the stock flow
 logic:
 	tclsh benches/logic.tcl
+
+# the testbench at other counts of samples and settling clocks (SETTLE:SAMPLES),
+# two clocks apart, for the choice recorded in doc/results
+LOGIC_CHOICES ?= 2:1 2:3 2:5 2:7 2:9 1:5 1:7
+logic-samples:
+	@mkdir -p build/logic_samples
+	@for choice in $(LOGIC_CHOICES); do \
+	  settle=$${choice%:*}; samples=$${choice#*:}; \
+	  iverilog -g2012 -Ptb_dcoc.SETTLE=$$settle -Ptb_dcoc.SAMPLES=$$samples -Ptb_dcoc.SPACING=2 \
+	    -o build/logic_samples/tb_$$choice.vvp benches/logic/tb_dcoc.sv rtl/dcoc.sv || exit 1; \
+	  vvp -n build/logic_samples/tb_$$choice.vvp > build/logic_samples/tb_$$choice.log || exit 1; \
+	  echo "== settle $$settle, samples $$samples"; \
+	  grep -E '^  7 |^(calibration_clocks|residual_noise_rms_mv|residual_noise_worst_mv|output_offset_worst_mv|failures) = ' \
+	    build/logic_samples/tb_$$choice.log || exit 1; \
+	done
 
 logic-lint:
 	verilator --lint-only -Wall rtl/dcoc.sv
