@@ -115,19 +115,14 @@ module tb_dcoc;
             if (settled_output(code) + comparator_offset_mv <= 0.0) expected_code = code;
     endfunction
 
-    int clocks_taken = 0;
     int clocks_worst = 0;
 
-    task wait_async(input real time_ns);
-        #(time_ns);
-    endtask
-
     // One calibration from a rising cal at a time that is no clock edge;
-    // returns 0 if done never rose within the limit.
+    // finished stays 0 if done never rose within the limit.
     task calibrate(output bit finished);
         int clocks;
         int strobes_before;
-        wait_async(317.0);
+        #317;
         idle_expected = 1'b0;
         cal = 1'b1;
         clocks = 0;
@@ -143,7 +138,6 @@ module tb_dcoc;
             if (clocks >= 3) finished = done;
         end
         idle_expected = 1'b1;
-        clocks_taken = clocks;
         if (clocks > clocks_worst) clocks_worst = clocks;
         if (!finished) fail("done did not rise");
         else if (clocks > CAL_CLOCKS || clocks > CAL_CLOCKS_LIMIT)
@@ -159,7 +153,7 @@ module tb_dcoc;
     endfunction
 
     task set_case(input int setting, input real offset, input real comparator_offset,
-                            input real noise);
+                  input real noise);
         gain = 10.0 ** (3.0 * setting / 20.0);
         offset_mv = offset;
         comparator_offset_mv = comparator_offset;
