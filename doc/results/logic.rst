@@ -1,7 +1,7 @@
 Calibration logic
 =================
 
-Runs on commit 724cba1, 2026-12-25.
+Runs on commit 57a81c6, 2026-12-25.
 
 dcoc (rtl/dcoc.sv) finds the offset DAC code that brings the VGA output to
 zero. A rising edge of cal starts a successive-approximation search from
@@ -48,14 +48,14 @@ Results
 .. csv-table::
    :header: Figure, Value, Command, CPU seconds
 
-   failed checks of the testbench, 0, make logic, 3.6
+   failed checks of the testbench, 0, make logic, 3.7
    unknown outputs in the reset test, 0, make logic, (in the above)
    clocks from cal to done, 102 (bound 102), make logic,
    residual rms with noise (worst case of five), 1.327 mV, make logic,
    residual worst with noise (1000 calibrations), 3.266 mV, make logic,
-   calibration inside ngspice (d_cosim), "codes -206 and 109, as expected", make cosim-check, 0.3
+   calibration inside ngspice (d_cosim), "codes -206 and 109, as expected", make cosim-check, 0.4
    Verilator lint -Wall, clean, make logic-lint, 0.2
-   "violations (router DRC, KLayout rules, antenna, unrouted nets)", 0, make flow, 100
+   "violations (router DRC, KLayout rules, antenna, unrouted nets)", 0, make flow, 87
    worst setup slack (slow 78.836 ns; fast 79.525 ns), 78.836 ns, make flow,
    worst hold slack (slow 0.295 ns; fast 0.125 ns), 0.125 ns, make flow,
    "core area (die 123.08 um square, 15147.5 um2)", 7264.9 um2, make flow,
@@ -63,7 +63,7 @@ Results
    report readers' unit tests, 11 passed, tclsh tests/flow.test, 0.03
 
 CPU seconds are user plus system of the whole command on two cores. The
-flow's wall time was 85 s. make cosim-check runs one ngspice run.
+flow's wall time was 74 s. make cosim-check runs one ngspice run.
 
 The testbench
 -------------
@@ -116,8 +116,8 @@ unknown state. It also counts outputs not at zero correction as failures.
 Samples and settling
 --------------------
 
-``make logic-samples`` runs the same testbench with other counts. At setting
-7, worst of the three noise cases:
+``make logic-samples`` (26 CPU seconds) runs the same testbench with other
+counts. At setting 7, worst of the three noise cases:
 
 .. csv-table::
    :header: Settle, Samples, Clocks, Residual rms (mV), Residual worst (mV), Failed checks
@@ -151,7 +151,7 @@ lists a vector's bits from the highest, so an instance reads
 adc_bridge and dac_bridge at vddd levels against a B-source VGA (setting 7,
 100 ns settling) and a d_dff comparator clocked by latch. Offsets of +28.2
 and then -15 mV give codes -206 and 109, the floor of -offset / step, in
-0.3 s of CPU.
+0.4 s of CPU.
 
 The flow
 --------
@@ -175,7 +175,7 @@ Planted fault
 -------------
 
 tests/faults/dcoc_stops_early.patch ends the search after bit 1. Applied to
-a copy, ``tclsh benches/logic.tcl`` reports failures = 1395 (wrong codes and
+a copy of the commit, ``tclsh benches/logic.tcl`` reports failures = 1395 (wrong codes and
 40 strobes a calibration instead of 45), with reset_unknowns = 0.
 
 For integration
