@@ -11,6 +11,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 
 .PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change vga-alone sampling gain-change sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings cells ci-time clean
+.PHONY: logic logic-lint logic-samples cosim cosim-check flow
 all: netlist
 
 netlist: $(NETLISTS)
@@ -164,6 +165,47 @@ cells: netlist
 CROSSINGS := ff_3v0_hot,ss_3v0_cold_fast_passives,ff_3v6_hot_slow_passives,sf,fs
 crossings: netlist model layout lvs-netlist extract
 	signoff sim benches/crossings.toml trim stab op --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# calibration logic: the Icarus testbench and reset test, lint, the design
+# compiled for ngspice's d_cosim with its check deck, and the stock flow
+logic:
+	tclsh benches/logic.tcl
+
+# the testbench at other counts of samples and settling clocks (SETTLE:SAMPLES),
+# two clocks apart, for the choice recorded in doc/results
+LOGIC_CHOICES ?= 2:1 2:3 2:5 2:7 2:9 1:5 1:7
+logic-samples:
+	@mkdir -p build/logic_samples
+	@for choice in $(LOGIC_CHOICES); do \
+	  settle=$${choice%:*}; samples=$${choice#*:}; \
+	  iverilog -g2012 -Ptb_dcoc.SETTLE=$$settle -Ptb_dcoc.SAMPLES=$$samples -Ptb_dcoc.SPACING=2 \
+	    -o build/logic_samples/tb_$$choice.vvp benches/logic/tb_dcoc.sv rtl/dcoc.sv || exit 1; \
+	  vvp -n build/logic_samples/tb_$$choice.vvp > build/logic_samples/tb_$$choice.log || exit 1; \
+	  echo "== settle $$settle, samples $$samples"; \
+	  grep -E '^  7 |^(calibration_clocks|residual_noise_rms_mv|residual_noise_worst_mv|output_offset_worst_mv|failures) = ' \
+	    build/logic_samples/tb_$$choice.log || exit 1; \
+	done
+
+logic-lint:
+	verilator --lint-only -Wall rtl/dcoc.sv
+	verilator --lint-only -Wall --top-module dcoc_cosim rtl/dcoc_cosim.sv rtl/dcoc.sv
+
+cosim: build/cosim/dcoc
+
+build/cosim/dcoc: rtl/dcoc_cosim.sv rtl/dcoc.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ rtl/dcoc_cosim.sv rtl/dcoc.sv
+
+cosim-check: build/cosim/dcoc
+	sed 's|\$$ROOT|$(CURDIR)|g' benches/dcoc_cosim_check.sp > build/cosim/dcoc_cosim_check.sp
+	printf 'set num_threads=1\n' > build/cosim/.spiceinit
+	cd build/cosim && SPICE_USERINIT_DIR=$(CURDIR)/build/cosim ngspice -b dcoc_cosim_check.sp > dcoc_cosim_check.log 2>&1 \
+	  || { tail -20 dcoc_cosim_check.log; exit 1; }
+	@grep '^cosim_' build/cosim/dcoc_cosim_check.log
+	@grep -q '^cosim_failures = 0$$' build/cosim/dcoc_cosim_check.log
+
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build
