@@ -46,9 +46,34 @@ proc bench::fixture {} {
                 && [regexp -line "^\\.subckt $cell\\s" $netlist]} {
             continue
         }
-        lappend text [string map [list {$ROOT} $root spice/dcoc_held.spice spice/dcoc_$logic.spice] $line]
+        if {$logic eq "cosim"} {
+            if {$line eq {.include $ROOT/spice/dcoc_held.spice}} {
+                set line ".include [cosim_view]"
+            } elseif {$line eq {Vclk clk 0 0}} {
+                # the 1 MHz clock as digital events, rising at 0.5 us
+                set line "Vclock_control clock_control 0 1\nAclock clock_control clk clock\n"
+                append line ".model clock d_osc cntl_array=\[0 2\] freq_array=\[1e6 1e6\] duty_cycle=0.5 init_phase=180"
+            }
+        }
+        lappend text [string map [list {$ROOT} $root] $line]
     }
     return [join $text \n]
+}
+
+# The logic's d_cosim view, with the path of the compiled design filled in,
+# written beside the case's decks
+proc bench::cosim_view {} {
+    variable root
+    variable dir
+    set design [file join $root build cosim dcoc]
+    if {![file isfile $design]} {
+        error "bench: no compiled design at $design (make cosim)"
+    }
+    set path [file join $dir dcoc_cosim.spice]
+    set f [open $path w]
+    puts $f [string map [list {$ROOT} $root] [read_file [file join $root spice dcoc_cosim.spice]]]
+    close $f
+    return $path
 }
 
 # Every subcircuit that a deck of this bench sees
