@@ -6,11 +6,11 @@ export PDK := ihp-sg13g2
 PYTHON_EXE := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 export PYTHON_EXE
 
-LEAVES := ota bias tune_dac tune_servo range_driver vga
+LEAVES := ota bias tune_dac tune_servo range_driver vga offset_dac
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 
-.PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change vga-alone sampling gain-change sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings ci-time clean
+.PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change vga-alone sampling gain-change sweep-psrr sweep-codes offset-dac layout lvs-netlist extract layout-rules layout-plot crossings ci-time clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -149,6 +149,16 @@ gain-change: netlist model layout lvs-netlist extract
 	  $(SIM_JOBS) --out $(RUNS)/gain_change
 	GAZALF_COMMIT=$(COMMIT) tclsh benches/record_gain_change.tcl $(RUNS)/gain_change/spec/gain_change \
 	  doc/results/gain_change.rst "make gain-change"
+# the offset DAC alone, all 512 codes at tt, slow and fast, nominal and on six
+# mismatch samples at each, recorded in doc/results
+offset-dac: netlist model
+	signoff sim benches/offset_dac.toml offset_dac --corner tt,slow,fast --samples 0 \
+	  $(SIM_JOBS) --out $(RUNS)/offset_dac
+	signoff sim benches/offset_dac.toml offset_dac --corner tt,slow,fast --samples 6 \
+	  $(SIM_JOBS) --out $(RUNS)/offset_dac_mismatch
+	GAZALF_COMMIT=$(COMMIT) tclsh benches/record_offset_dac.tcl $(RUNS)/offset_dac/spec \
+	  $(RUNS)/offset_dac_mismatch/spec doc/results/offset_dac.rst "make offset-dac"
+
 # seconds and runs of each bench of the last sign-off run, recorded in
 # doc/results; CI_TIME_RUNS and CI_TIME_COMMAND name another run
 CI_TIME_RUNS ?= build/signoff/gazalf/spec

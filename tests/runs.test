@@ -79,4 +79,23 @@ test runs-2.2 {missing run folder} -body {
     exec tclsh $script [file join $spec no_such_folder] $table {signoff run signoff/gazalf.toml}
 } -returnCodes error -match glob -result {bench_seconds: no folder*}
 
+# figures of an offset_dac run, with a measure's own line that must not count
+set cases [file join $test_directory cases]
+
+test runs-3.1 {figures by name, in exponent form too} -body {
+    gazalf::log_figures [file join $cases offset_dac_run.log] {istep_na dnl_min_lsb settle_error_lsb}
+} -result {istep_na 3.40805 dnl_min_lsb -0.403949 settle_error_lsb 5.81805E-05}
+
+test runs-3.2 {a figure the run did not print} -body {
+    gazalf::log_figures [file join $cases offset_dac_run.log] {istep_na late}
+} -returnCodes error -match glob -result {log_figures: no late in *}
+
+test runs-3.3 {a garbled figure} -body {
+    gazalf::log_figures [file join $cases offset_dac_garbled.log] {istep_na dnl_min_lsb}
+} -returnCodes error -match glob -result {log_figures: dnl_min_lsb in * is 'nan', not a number}
+
+test runs-3.4 {no log} -body {
+    gazalf::log_figures [file join $cases no_such.log] {istep_na}
+} -returnCodes error -match glob -result {log_figures: no log *}
+
 cleanupTests

@@ -40,3 +40,33 @@ proc ::gazalf::bench_seconds {spec} {
     }
     return $result
 }
+
+# Figures that a run printed as "name = number", as a dict of name to value.
+# Every name asked for must be there once, as a finite number.
+proc ::gazalf::log_figures {path names} {
+    if {![file isfile $path]} {
+        error "log_figures: no log '$path'"
+    }
+    set channel [open $path]
+    set log [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach name $names {
+        if {![regexp {^\w+$} $name]} {
+            error "log_figures: '$name' is not a figure's name"
+        }
+        set values [regexp -all -inline -line "^$name = (\\S+)\$" $log]
+        if {[llength $values] == 0} {
+            error "log_figures: no $name in '$path'"
+        }
+        if {[llength $values] > 2} {
+            error "log_figures: $name printed [expr {[llength $values] / 2}] times in '$path'"
+        }
+        set value [lindex $values 1]
+        if {![is_finite $value]} {
+            error "log_figures: $name in '$path' is '$value', not a number"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
