@@ -150,9 +150,9 @@ gain-change: netlist model layout lvs-netlist extract
 	GAZALF_COMMIT=$(COMMIT) tclsh benches/record_gain_change.tcl $(RUNS)/gain_change/spec/gain_change \
 	  doc/results/gain_change.rst "make gain-change"
 # the offset DAC alone, all 512 codes at tt, slow and fast, nominal and on six
-# mismatch samples at each, recorded in doc/results
+# mismatch samples at each, and its power-up, recorded in doc/results
 offset-dac: netlist model
-	signoff sim benches/offset_dac.toml offset_dac --corner tt,slow,fast --samples 0 \
+	signoff sim benches/offset_dac.toml offset_dac offset_dac_power_up --corner tt,slow,fast --samples 0 \
 	  $(SIM_JOBS) --out $(RUNS)/offset_dac
 	signoff sim benches/offset_dac.toml offset_dac --corner tt,slow,fast --samples 6 \
 	  $(SIM_JOBS) --out $(RUNS)/offset_dac_mismatch

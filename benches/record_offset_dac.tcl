@@ -28,6 +28,11 @@ set figures [dict create]
 foreach {run path} $runs {
     dict set figures $run [gazalf::log_figures $path $names]
 }
+set power_up_names {power_up_us vref_step_overshoot_pct vref_step_settle_us}
+foreach corner $corners {
+    dict set power_up $corner [gazalf::log_figures \
+        [file join $nominal_spec offset_dac_power_up $corner run.log] $power_up_names]
+}
 
 proc column {figures runs name} {
     lmap {run path} $runs {dict get $figures $run $name}
@@ -64,6 +69,14 @@ foreach corner $corners {
         [dict get $row input_range_mv] [dict get $row idiff_zero_na] [dict get $row icm_max_na] \
         [dict get $row icm_range_na] [dict get $row drift_pct] [dict get $row zout_shift_lsb] \
         [dict get $row settle_error_lsb] [dict get $row ivdd_ua] [dict get $row ivref_ua]]
+}
+
+puts $f "\nThe reference loop at power-up (vdd and vref rising in 10 us, the code at"
+puts $f "c = 255), and after vref steps up 1%. Times are until the current last"
+puts $f "leaves 1% of its value, or of the step, from the start of the ramp or the step.\n"
+puts $f ".. csv-table::\n   :header: Corner, Power-up (us), Overshoot after the vref step (%), Settling after the vref step (us)\n"
+foreach corner $corners {
+    puts $f [format "   %s, %.1f, %.2f, %.1f" $corner {*}[lmap name $power_up_names {dict get $power_up $corner $name}]]
 }
 
 puts $f "\nMismatch samples\n----------------\n"
@@ -107,9 +120,11 @@ foreach {label name mode target test} {
 set seconds 0
 set count 0
 foreach spec [list $nominal_spec $mismatch_spec] {
-    lassign [dict get [gazalf::bench_seconds $spec] offset_dac] runs_here seconds_here
-    incr count $runs_here
-    incr seconds $seconds_here
+    dict for {bench usage} [gazalf::bench_seconds $spec] {
+        lassign $usage runs_here seconds_here
+        incr count $runs_here
+        incr seconds $seconds_here
+    }
 }
 puts $f "\nThe target takes $count ngspice runs of one thread each, $seconds CPU seconds in all."
 close $f

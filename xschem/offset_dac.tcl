@@ -99,8 +99,9 @@ section "unit array and steering switches" $devices
 #   inv out in | nand out a b | nor out a b | aoi out a b c (out = !(a | b & c))
 set gates {}
 
-# offset binary: the sign bit inverted
-lappend gates inv u8 d8  inv u7b d7  inv u6b d6  inv u5b d5
+# complements of the bits the rows and columns take; the offset-binary MSB
+# (d8 inverted) is r2 below
+lappend gates inv u7b d7  inv u6b d6  inv u5b d5
 
 # rows from bits 8 and 7 (r1 = u >= 128, r2 >= 256, r3 >= 384), columns from
 # bits 6 and 5 (c1 = low part >= 32, c2 >= 64, c3 >= 96)
