@@ -144,8 +144,12 @@ JOBS=N sets the cores of their simulations.
 `make vga-alone` runs the VGA alone with the bias cell at tt, slow, fast and
 two crossings of process, temperature and supply, and records its gain and
 its switches' share of each resistor in doc/results/vga_alone.rst.
+`make offset-dac` runs the offset DAC alone over all 512 codes at tt, slow
+and fast, nominal and on six mismatch samples at each, with its power-up,
+and records doc/results/offset_dac.rst (24 runs, about 11 CPU-minutes; RUNS
+and JOBS as above).
 `make crossings` runs trim, stab and op at the crossings of the corners
-(benches/crossings.toml). These eight stay outside CI. The plots are drawn
+(benches/crossings.toml). These nine stay outside CI. The plots are drawn
 with KLayout, through its Python module in `$PYTHON_EXE` (by default
 /opt/eda/bin/python).
 
