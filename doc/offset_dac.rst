@@ -11,7 +11,7 @@ c Iu and into sn -c Iu, so
     Idiff = I(sp) - I(sn) = c x 3.40 nA,
 
 and code 0 gives no differential current. The sign bit d8 is the offset
-binary MSB inverted, which the decoder's first inverter does. At the VGA an
+binary MSB inverted, which is the decoder's row line r2. At the VGA an
 offset v at its input is cancelled by c = -v / (Rin x 3.40 nA), about 7.3
 codes a millivolt, over about +/-35 mV.
 
