@@ -14,13 +14,28 @@ set skip_gates {sel sel_b vtune gain2 gain1 gain0 g2n g2b g1n g1b g0n g0b}
 foreach k {0 1 2 3 4 5 6 7} {
     lappend skip_gates d$k d${k}b
 }
-set skip_devices {tune_servo {xm20 xm21 xm22 xm23} bias {xm80 xm81 xm82} vga {xmwpn xmwpp xmwnn xmwnp}}
+# In the offset DAC: its decoder's gates, the steering switches, the switch
+# beside the permanent unit, and the long always-on devices that bias its
+# reference amplifier.
+set skip_devices {tune_servo {xm20 xm21 xm22 xm23} bias {xm80 xm81 xm82} vga {xmwpn xmwpp xmwnn xmwnp}
+    offset_dac {xg* xmat* xmab* xmbt[0-9]* xmbb* xmbh xmbs*}}
+
+proc skipped {skip_devices cell name} {
+    if {[dict exists $skip_devices $cell]} {
+        foreach pattern [dict get $skip_devices $cell] {
+            if {[string match $pattern $name]} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
 
 set checked {}
 foreach device [gazalf::mos_devices [bench::subckts] gazalf xdut] {
     lassign $device path cell name drain gate source model
     if {$cell in $skip_cells || $gate in $skip_gates || $drain eq $source
-            || ([dict exists $skip_devices $cell] && $name in [dict get $skip_devices $cell])} {
+            || [skipped $skip_devices $cell $name]} {
         continue
     }
     lappend checked "@n.$path.n$model"

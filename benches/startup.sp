@@ -8,11 +8,8 @@ Vsp sp 0 1.65
 Vsn sn 0 1.65
 Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 cal clk rst_n done vdd vddd 0 gazalf
 
-.csparam vddd_late={vddd_late}
-.csparam supply={vdd}
-
 .control
-save xdut.xcore.vcm outp outn xdut.xcore.d8 xdut.xcore.d7 xdut.xcore.d6 xdut.xcore.d5 xdut.xcore.d4 xdut.xcore.d3 xdut.xcore.d2 xdut.xcore.d1 xdut.xcore.d0
+save xdut.xcore.vcm
 let tstop = ramp + 200u
 let tstep = tstop / 2000
 * Steps capped at tstep. A quarter of tstep, once needed by the 1 ms ramp at
@@ -22,31 +19,6 @@ let tstep = tstop / 2000
 let tmax = tstep
 tran $&tstep $&tstop 0 $&tmax
 meas tran vcm find v(xdut.xcore.vcm) at=$&tstop
-
-* outputs and the DAC's code at the end, or just before a late vddd comes
-let tread = tstop
-if vddd_late > 0
-  let tread = vddd_late - 1u
-end
-meas tran outp_end find v(outp) at=$&tread
-meas tran outn_end find v(outn) at=$&tread
-let output_cm_v = (outp_end + outn_end) / 2
-let output_diff_mv = 1000 * (outp_end - outn_end)
-let dac_code = 0
-let weight = 1
-foreach bit 0 1 2 3 4 5 6 7 8
-  meas tran level find v(xdut.xcore.d$bit) at=$&tread
-  if level > supply / 2
-    let dac_code = dac_code + weight
-  end
-  let weight = 2 * weight
-end
-if dac_code > 255
-  let dac_code = dac_code - 512
-end
 echo "vcm_v = $&vcm"
-echo "output_cm_v = $&output_cm_v"
-echo "output_diff_mv = $&output_diff_mv"
-echo "dac_code = $&dac_code"
 .endc
 .end
