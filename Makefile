@@ -6,11 +6,11 @@ export PDK := ihp-sg13g2
 PYTHON_EXE := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 export PYTHON_EXE
 
-LEAVES := ota bias tune_dac tune_servo range_driver vga
+LEAVES := ota bias tune_dac tune_servo range_driver vga comparator
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 
-.PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change vga-alone sampling gain-change sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings ci-time clean
+.PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change vga-alone sampling gain-change sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings ci-time comparator clean
 all: netlist
 
 netlist: $(NETLISTS)
