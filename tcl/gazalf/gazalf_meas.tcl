@@ -31,7 +31,7 @@ proc ::gazalf::check_same_length {who args} {
 }
 
 namespace eval ::gazalf {
-    foreach part {raw.tcl complex.tcl measure.tcl loop.tcl pick.tcl netlist.tcl fit.tcl sine.tcl start.tcl runs.tcl} {
+    foreach part {raw.tcl complex.tcl measure.tcl loop.tcl pick.tcl netlist.tcl fit.tcl sine.tcl start.tcl runs.tcl threshold.tcl} {
         source -encoding utf-8 [file join $library_dir $part]
     }
     unset part
