@@ -31,13 +31,13 @@ C {lab_pin.sym} -880 -670 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -920 -700 0 0 {name=l11 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -880 -700 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {tail switch, sets the pair's current} -960 -655 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -900 -550 0 0 {name=M1P l=4u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=22.8p as=25.8p pd=124.56u ps=145.16u}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 -550 0 0 {name=M1P l=4u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=30.4p as=33.4p pd=166.08u ps=186.68u}
 C {lab_pin.sym} -880 -580 0 1 {name=l13 sig_type=std_logic lab=fp}
 C {lab_pin.sym} -880 -520 0 1 {name=l14 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -920 -550 0 0 {name=l15 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -880 -550 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {480 um2 a side for 0.45 mV of Vt mismatch} -960 -505 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -900 -400 0 0 {name=M1N l=4u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=22.8p as=25.8p pd=124.56u ps=145.16u}
+T {640 um2 a side for 0.39 mV of Vt mismatch} -960 -505 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 -400 0 0 {name=M1N l=4u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=30.4p as=33.4p pd=166.08u ps=186.68u}
 C {lab_pin.sym} -880 -430 0 1 {name=l17 sig_type=std_logic lab=fn}
 C {lab_pin.sym} -880 -370 0 1 {name=l18 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -920 -400 0 0 {name=l19 sig_type=std_logic lab=inn}
@@ -55,11 +55,11 @@ C {lab_pin.sym} -880 -70 0 1 {name=l26 sig_type=std_logic lab=fn}
 C {lab_pin.sym} -920 -100 0 0 {name=l27 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -880 -100 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {same as MPP} -960 -55 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} -900 50 0 0 {name=CFP model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -900 50 0 0 {name=CFP model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} -900 20 0 1 {name=l29 sig_type=std_logic lab=fp}
 C {lab_pin.sym} -900 80 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {150 fF holds fp within 0.1 V of vdd when the pair's channel forms} -960 95 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} -900 200 0 0 {name=CFN model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {220 fF holds fp within 0.15 V of vdd when the pair's channel forms} -960 95 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} -900 200 0 0 {name=CFN model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} -900 170 0 1 {name=l31 sig_type=std_logic lab=fn}
 C {lab_pin.sym} -900 230 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {same as CFP} -960 245 0 0 0.20 0.20 {}
@@ -70,37 +70,37 @@ C {lab_pin.sym} -580 -670 0 1 {name=l34 sig_type=std_logic lab=top}
 C {lab_pin.sym} -620 -700 0 0 {name=l35 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} -580 -700 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {latch tail switch} -660 -655 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -600 -550 0 0 {name=MLPP l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=1.36p pd=8.68u ps=8.68u}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 -550 0 0 {name=MLPP l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.72p as=2.72p pd=16.68u ps=16.68u}
 C {lab_pin.sym} -580 -580 0 1 {name=l37 sig_type=std_logic lab=top}
 C {lab_pin.sym} -580 -520 0 1 {name=l38 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -620 -550 0 0 {name=l39 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -580 -550 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {cross-coupled pmos} -660 -505 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -600 -400 0 0 {name=MLPN l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=1.36p pd=8.68u ps=8.68u}
+T {cross-coupled pmos, 16 um2 for 0.1 mV at the input} -660 -505 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 -400 0 0 {name=MLPN l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.72p as=2.72p pd=16.68u ps=16.68u}
 C {lab_pin.sym} -580 -430 0 1 {name=l41 sig_type=std_logic lab=top}
 C {lab_pin.sym} -580 -370 0 1 {name=l42 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -620 -400 0 0 {name=l43 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -580 -400 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {same as MLPP} -660 -355 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 -250 0 0 {name=MLNP l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.68p as=0.68p pd=4.68u ps=4.68u}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 -250 0 0 {name=MLNP l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=1.36p pd=8.68u ps=8.68u}
 C {lab_pin.sym} -580 -280 0 1 {name=l45 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -580 -220 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -620 -250 0 0 {name=l47 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -580 -250 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {cross-coupled nmos} -660 -205 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 -100 0 0 {name=MLNN l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.68p as=0.68p pd=4.68u ps=4.68u}
+T {cross-coupled nmos, 8 um2} -660 -205 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 -100 0 0 {name=MLNN l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=1.36p pd=8.68u ps=8.68u}
 C {lab_pin.sym} -580 -130 0 1 {name=l49 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -580 -70 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -620 -100 0 0 {name=l51 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -580 -100 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {same as MLNP} -660 -55 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 50 0 0 {name=MRP l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=1.36p pd=8.68u ps=8.68u}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 50 0 0 {name=MRP l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.72p as=2.72p pd=16.68u ps=16.68u}
 C {lab_pin.sym} -580 20 0 1 {name=l53 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -580 80 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -620 50 0 0 {name=l55 sig_type=std_logic lab=fp}
 C {lab_pin.sym} -580 50 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {holds outp low until fp falls} -660 95 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 200 0 0 {name=MRN l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=1.36p pd=8.68u ps=8.68u}
+T {holds outp low until fp falls; 32 um2, its Vt mismatch reaches the input divided by the preamplifier's gain of about 16} -660 95 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 200 0 0 {name=MRN l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.72p as=2.72p pd=16.68u ps=16.68u}
 C {lab_pin.sym} -580 170 0 1 {name=l57 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -580 230 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -620 200 0 0 {name=l59 sig_type=std_logic lab=fn}

@@ -22,26 +22,30 @@ section "clock inverter" {
     M MCP pmos clkb clk vdd vdd 4 0.45 1 "twice the nmos"
 }
 
+# matched pairs take their sizes from here, so the two halves cannot differ
+set pair_w 160
+set precharge_cap 12
+
 # clk low holds fp and fn at vdd, which holds outp and outn at vss through
 # MRP and MRN, with both tails off: no static current.
 section "preamplifier" {
     M MT1 nmos tail clk  vss  vss 1 4 1 "tail switch, sets the pair's current"
-    M M1P nmos fp   inp  tail vss 120 4 12 "480 um2 a side for 0.45 mV of Vt mismatch"
-    M M1N nmos fn   inn  tail vss 120 4 12 "same as M1P"
+    M M1P nmos fp   inp  tail vss $pair_w 4 16 "640 um2 a side for 0.39 mV of Vt mismatch"
+    M M1N nmos fn   inn  tail vss $pair_w 4 16 "same as M1P"
     M MPP pmos fp   clk  vdd  vdd 2 0.45 1 "precharge of fp"
     M MPN pmos fn   clk  vdd  vdd 2 0.45 1 "same as MPP"
-    C CFP fp vss 10 "150 fF holds fp within 0.1 V of vdd when the pair's channel forms"
-    C CFN fn vss 10 "same as CFP"
+    C CFP fp vss $precharge_cap "220 fF holds fp within 0.15 V of vdd when the pair's channel forms"
+    C CFN fn vss $precharge_cap "same as CFP"
 }
 
 section "latch" {
     M MT2 pmos top  clkb vdd  vdd 8 0.45 2 "latch tail switch"
-    M MLPP pmos outp outn top vdd 4 1 1 "cross-coupled pmos"
-    M MLPN pmos outn outp top vdd 4 1 1 "same as MLPP"
-    M MLNP nmos outp outn vss vss 2 1 1 "cross-coupled nmos"
-    M MLNN nmos outn outp vss vss 2 1 1 "same as MLNP"
-    M MRP nmos outp fp   vss  vss 4 1 1 "holds outp low until fp falls"
-    M MRN nmos outn fn   vss  vss 4 1 1 "same as MRP"
+    M MLPP pmos outp outn top vdd 8 2 1 "cross-coupled pmos, 16 um2 for 0.1 mV at the input"
+    M MLPN pmos outn outp top vdd 8 2 1 "same as MLPP"
+    M MLNP nmos outp outn vss vss 4 2 1 "cross-coupled nmos, 8 um2"
+    M MLNN nmos outn outp vss vss 4 2 1 "same as MLNP"
+    M MRP nmos outp fp   vss  vss 8 4 1 "holds outp low until fp falls; 32 um2, its Vt mismatch reaches the input divided by the preamplifier's gain of about 16"
+    M MRN nmos outn fn   vss  vss 8 4 1 "same as MRP"
 }
 
 # Each latch output sees one inverter, in the same state before every
