@@ -10,7 +10,7 @@ LEAVES := ota bias tune_dac tune_servo range_driver vga comparator
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 
-.PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change vga-alone sampling gain-change sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings ci-time comparator clean
+.PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change vga-alone sampling gain-change sweep-psrr sweep-codes layout lvs-netlist extract layout-rules layout-plot crossings ci-time comparator comparator-crossings clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -149,6 +149,19 @@ gain-change: netlist model layout lvs-netlist extract
 	  $(SIM_JOBS) --out $(RUNS)/gain_change
 	GAZALF_COMMIT=$(COMMIT) tclsh benches/record_gain_change.tcl $(RUNS)/gain_change/spec/gain_change \
 	  doc/results/gain_change.rst "make gain-change"
+
+# the comparator alone: decisions, delay, kickback and current on nominal
+# devices at tt, slow and fast, and its offset on 30 mismatch samples at tt
+# and 6 at slow and fast, recorded in doc/results
+comparator: build/netlist/comparator.spice
+	GAZALF_COMMIT=$(COMMIT) tclsh benches/comparator.tcl $(RUNS)/comparator \
+	  doc/results/comparator.rst "make comparator"
+
+# the same on nominal devices at the crossings of the corners, outside CI
+comparator-crossings: build/netlist/comparator.spice
+	GAZALF_COMMIT=$(COMMIT) tclsh benches/comparator.tcl -crossings $(RUNS)/comparator_crossings \
+	  doc/results/comparator_crossings.rst "make comparator-crossings"
+
 # seconds and runs of each bench of the last sign-off run, recorded in
 # doc/results; CI_TIME_RUNS and CI_TIME_COMMAND name another run
 CI_TIME_RUNS ?= build/signoff/gazalf/spec
