@@ -105,5 +105,11 @@ echo "kick_idle_uv = $&kick_idle_uv"
 meas tran idle avg i(vdd) from=19u to=20u
 let idle_na = -1e9 * idle
 echo "idle_na = $&idle_na"
+
+* input capacitance a side at 1 MHz with clk low, besides the 2 pF of Cp
+alter @vp[acmag] = 1
+ac lin 1 1meg 1meg
+let cin_pf = 1e12 * imag((v(src_p) - v(inp)) / 1k / v(inp)) / (2 * pi * 1meg) - 2
+echo "cin_pf = $&cin_pf"
 echo bench_done
 .endc

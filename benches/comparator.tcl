@@ -216,7 +216,7 @@ set per_case {right delay_ns kick_peak_mv kick_100ns_mv over_vdd_mv average_ua c
 dict for {corner c} $corners {
     write_deck nominal_$corner "Gazalf comparator at $corner" "[header $corner 0]$bench_body"
     set text [run_batch nominal_$corner]
-    set names {kick_idle_uv idle_na}
+    set names {kick_idle_uv idle_na cin_pf}
     foreach figure $per_case {
         foreach case $cases {
             lappend names ${figure}_$case
@@ -230,6 +230,7 @@ dict for {corner c} $corners {
     }
     dict set figures $corner kick_idle_uv [dict get $printed kick_idle_uv]
     dict set figures $corner idle_na [dict get $printed idle_na]
+    dict set figures $corner cin_pf [dict get $printed cin_pf]
 }
 
 # offset with mismatch
@@ -278,7 +279,7 @@ set fields [split [string range $stat [string last ) $stat]+2 end]]
 set ticks [expr {[lindex $fields 13] + [lindex $fields 14]}]
 set cpu_seconds [expr {$ticks / double([exec getconf CLK_TCK])}]
 
-set names {wrong_decisions delay_max_ns kick_peak_mv kick_100ns_mv kick_idle_uv over_vdd_mv idle_na average_ua clk_ua
+set names {wrong_decisions delay_max_ns kick_peak_mv kick_100ns_mv kick_idle_uv over_vdd_mv idle_na average_ua clk_ua cin_pf
     offset_mean_mv offset_sigma_mv offset_worst_mv memory_wrong mismatch_kick_peak_mv mismatch_kick_100ns_mv}
 dict for {corner values} $figures {
     foreach name $names {
@@ -343,11 +344,13 @@ if {$table_path ne {}} {
     puts $f "voltage across the inputs less that of the sources, over the strobe and the"
     puts $f "half period after each clock edge. The idle current is read 19 us after the"
     puts $f "last strobe, and the average over one whole period at 1 MHz. The clock's"
-    puts $f "current is what its driver supplies at 1 MHz.\n"
-    puts $f ".. csv-table:: Nominal devices, worst of the four cases\n   :header: Corner, Wrong decisions, Delay (ns), Kickback peak (mV), Kickback after 100 ns (mV), Kickback with clk low (uV), fp over vdd (mV), Idle (nA), Average at 1 MHz (uA), Clock driver (uA)\n"
+    puts $f "current is what its driver supplies at 1 MHz. The input capacitance is"
+    puts $f "that of one input at 1 MHz with clk low, as the filter's output sees it in"
+    puts $f "use, on top of its 2 pF load.\n"
+    puts $f ".. csv-table:: Nominal devices, worst of the four cases\n   :header: Corner, Wrong decisions, Delay (ns), Kickback peak (mV), Kickback after 100 ns (mV), Kickback with clk low (uV), fp over vdd (mV), Idle (nA), Average at 1 MHz (uA), Clock driver (uA), Input capacitance (pF)\n"
     dict for {corner values} $figures {
-        puts $f [format "   %s, %d, %.1f, %.3f, %.2e, %.2e, %.0f, %.2f, %.2f, %.3f" $corner \
-            {*}[lmap name {wrong_decisions delay_max_ns kick_peak_mv kick_100ns_mv kick_idle_uv over_vdd_mv idle_na average_ua clk_ua} {dict get $values $name}]]
+        puts $f [format "   %s, %d, %.1f, %.3f, %.2e, %.2e, %.0f, %.2f, %.2f, %.3f, %.3f" $corner \
+            {*}[lmap name {wrong_decisions delay_max_ns kick_peak_mv kick_100ns_mv kick_idle_uv over_vdd_mv idle_na average_ua clk_ua cin_pf} {dict get $values $name}]]
     }
     if {!$crossings} {
         puts $f "\nThe offset is the differential input at which q turns high, found by"
