@@ -30,7 +30,7 @@ C {lab_pin.sym} -880 -730 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -880 -670 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -920 -700 0 0 {name=l11 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -880 -700 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {tail switch, sets the pair's current} -960 -655 0 0 0.20 0.20 {}
+T {weak tail switch, about 50 uA at tt, keeps the pair in moderate inversion} -960 -655 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -900 -550 0 0 {name=M1P l=4u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=30.4p as=33.4p pd=166.08u ps=186.68u}
 C {lab_pin.sym} -880 -580 0 1 {name=l13 sig_type=std_logic lab=fp}
 C {lab_pin.sym} -880 -520 0 1 {name=l14 sig_type=std_logic lab=tail}
@@ -99,7 +99,7 @@ C {lab_pin.sym} -580 20 0 1 {name=l53 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -580 80 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -620 50 0 0 {name=l55 sig_type=std_logic lab=fp}
 C {lab_pin.sym} -580 50 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {holds outp low until fp falls; 32 um2, its Vt mismatch reaches the input divided by the preamplifier's gain of about 16} -660 95 0 0 0.20 0.20 {}
+T {holds outp low until fp falls; 32 um2, as its Vt mismatch reaches the input divided only by the preamplifier's gain of about 16} -660 95 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 200 0 0 {name=MRN l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.72p as=2.72p pd=16.68u ps=16.68u}
 C {lab_pin.sym} -580 170 0 1 {name=l57 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -580 230 0 1 {name=l58 sig_type=std_logic lab=vss}

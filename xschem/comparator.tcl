@@ -29,7 +29,7 @@ set precharge_cap 12
 # clk low holds fp and fn at vdd, which holds outp and outn at vss through
 # MRP and MRN, with both tails off: no static current.
 section "preamplifier" {
-    M MT1 nmos tail clk  vss  vss 1 4 1 "tail switch, sets the pair's current"
+    M MT1 nmos tail clk  vss  vss 1 4 1 "weak tail switch, about 50 uA at tt, keeps the pair in moderate inversion"
     M M1P nmos fp   inp  tail vss $pair_w 4 16 "640 um2 a side for 0.39 mV of Vt mismatch"
     M M1N nmos fn   inn  tail vss $pair_w 4 16 "same as M1P"
     M MPP pmos fp   clk  vdd  vdd 2 0.45 1 "precharge of fp"
@@ -44,7 +44,7 @@ section "latch" {
     M MLPN pmos outn outp top vdd 8 2 1 "same as MLPP"
     M MLNP nmos outp outn vss vss 4 2 1 "cross-coupled nmos, 8 um2"
     M MLNN nmos outn outp vss vss 4 2 1 "same as MLNP"
-    M MRP nmos outp fp   vss  vss 8 4 1 "holds outp low until fp falls; 32 um2, its Vt mismatch reaches the input divided by the preamplifier's gain of about 16"
+    M MRP nmos outp fp   vss  vss 8 4 1 "holds outp low until fp falls; 32 um2, as its Vt mismatch reaches the input divided only by the preamplifier's gain of about 16"
     M MRN nmos outn fn   vss  vss 8 4 1 "same as MRP"
 }
 
