@@ -17,6 +17,7 @@ Cause
 Fix
   The tail switch is 1 um by 4 um, so the pair carries some tens of
   microamperes in moderate inversion and its gate voltage moves by about
-  0.25 V. Each of fp and fn has 150 fF of MIM to vss. The overshoot is now
-  82 to 108 mV over the three corners (over_vdd_mv in the comparator bench),
-  and the decision at 0.1 mV takes 21 to 28 ns.
+  0.25 V. Each of fp and fn has a 12 um MIM capacitor (about 220 fF) to
+  vss. In the recorded run of the comparator bench (make comparator) the
+  overshoot is 84 to 120 mV over tt, slow and fast (over_vdd_mv), and a
+  decision at 0.1 mV takes 40 to 46 ns.
