@@ -6,12 +6,12 @@ export PDK := ihp-sg13g2
 PYTHON_EXE := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 export PYTHON_EXE
 
-LEAVES := ota bias tune_dac tune_servo range_driver vga level_up level_down offset_dac
+LEAVES := ota bias tune_dac tune_servo range_driver vga level_up level_down offset_dac comparator
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 
 .PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change vga-alone sampling gain-change sweep-psrr sweep-codes offset-dac layout lvs-netlist extract layout-rules layout-plot crossings cells ci-time clean
-.PHONY: logic logic-lint logic-samples cosim cosim-check flow
+.PHONY: logic logic-lint logic-samples cosim cosim-check flow comparator comparator-crossings
 all: netlist
 
 netlist: $(NETLISTS)
@@ -159,6 +159,18 @@ offset-dac: netlist model
 	  $(SIM_JOBS) --out $(RUNS)/offset_dac_mismatch
 	GAZALF_COMMIT=$(COMMIT) tclsh benches/record_offset_dac.tcl $(RUNS)/offset_dac/spec \
 	  $(RUNS)/offset_dac_mismatch/spec doc/results/offset_dac.rst "make offset-dac"
+
+# the comparator alone: decisions, delay, kickback and current on nominal
+# devices at tt, slow and fast, and its offset on 30 mismatch samples at tt
+# and 6 at slow and fast, recorded in doc/results
+comparator: build/netlist/comparator.spice
+	GAZALF_COMMIT=$(COMMIT) tclsh benches/comparator.tcl $(RUNS)/comparator \
+	  doc/results/comparator.rst "make comparator"
+
+# the same on nominal devices at the crossings of the corners, outside CI
+comparator-crossings: build/netlist/comparator.spice
+	GAZALF_COMMIT=$(COMMIT) tclsh benches/comparator.tcl -crossings $(RUNS)/comparator_crossings \
+	  doc/results/comparator_crossings.rst "make comparator-crossings"
 
 # seconds and runs of each bench of the last sign-off run, recorded in
 # doc/results; CI_TIME_RUNS and CI_TIME_COMMAND name another run
