@@ -88,11 +88,11 @@ test runs-3.1 {figures by name, in exponent form too} -body {
 
 test runs-3.2 {a figure the run did not print} -body {
     gazalf::log_figures [file join $cases offset_dac_run.log] {istep_na late}
-} -returnCodes error -match glob -result {log_figures: no late in *}
+} -returnCodes error -match glob -result {log_figures: *no figure 'late'}
 
 test runs-3.3 {a garbled figure} -body {
     gazalf::log_figures [file join $cases offset_dac_garbled.log] {istep_na dnl_min_lsb}
-} -returnCodes error -match glob -result {log_figures: dnl_min_lsb in * is 'nan', not a number}
+} -returnCodes error -match glob -result {log_figures: *'nan' in dnl_min_lsb is not a finite number}
 
 test runs-3.4 {no log} -body {
     gazalf::log_figures [file join $cases no_such.log] {istep_na}

@@ -77,14 +77,14 @@ test printed-1.2 {a name that is a prefix of another is read exactly} -body {
 
 test printed-1.3 {missing figure} -body {
     gazalf::printed_figures $log {delay_ns_neg1500}
-} -returnCodes error -result {printed_figures: no line for delay_ns_neg1500}
+} -returnCodes error -result {printed_figures: no figure 'delay_ns_neg1500'}
 
 test printed-1.4 {figure without a number} -body {
     gazalf::printed_figures $log {average_ua_pos1500}
-} -returnCodes error -result {printed_figures: average_ua_pos1500 is '', not a number}
+} -returnCodes error -result {printed_figures: no figure 'average_ua_pos1500'}
 
 test printed-1.5 {figure printed twice} -body {
     gazalf::printed_figures $log {right_neg1500}
-} -returnCodes error -result {printed_figures: right_neg1500 printed more than once}
+} -returnCodes error -result {printed_figures: figure 'right_neg1500' printed 2 times}
 
 cleanupTests

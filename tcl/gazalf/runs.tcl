@@ -50,23 +50,8 @@ proc ::gazalf::log_figures {path names} {
     set channel [open $path]
     set log [read $channel]
     close $channel
-    set figures [dict create]
-    foreach name $names {
-        if {![regexp {^\w+$} $name]} {
-            error "log_figures: '$name' is not a figure's name"
-        }
-        set values [regexp -all -inline -line "^$name = (\\S+)\$" $log]
-        if {[llength $values] == 0} {
-            error "log_figures: no $name in '$path'"
-        }
-        if {[llength $values] > 2} {
-            error "log_figures: $name printed [expr {[llength $values] / 2}] times in '$path'"
-        }
-        set value [lindex $values 1]
-        if {![is_finite $value]} {
-            error "log_figures: $name in '$path' is '$value', not a number"
-        }
-        dict set figures $name $value
+    if {[catch {printed_figures $log $names} figures]} {
+        error "log_figures: $path: $figures"
     }
     return $figures
 }

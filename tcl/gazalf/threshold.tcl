@@ -53,24 +53,3 @@ proc ::gazalf::mean_sigma {values} {
     }
     list $mean [expr {sqrt($squares / ($count - 1))}]
 }
-
-# The values of the named figures in text printed as "name = number" lines.
-# A name missing, printed twice or without a finite number fails.
-proc ::gazalf::printed_figures {text names} {
-    set figures [dict create]
-    foreach name $names {
-        set lines [regexp -all -inline -line "^[string map {. \\.} $name] = (.*)\$" $text]
-        if {[llength $lines] == 0} {
-            error "printed_figures: no line for $name"
-        }
-        if {[llength $lines] > 2} {
-            error "printed_figures: $name printed more than once"
-        }
-        set value [string trim [lindex $lines 1]]
-        if {![is_finite $value]} {
-            error "printed_figures: $name is '$value', not a number"
-        }
-        dict set figures $name $value
-    }
-    return $figures
-}
