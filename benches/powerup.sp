@@ -11,17 +11,18 @@ Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 
 .csparam vddd_late={vddd_late}
 .csparam supply={vdd}
 
-* Tighter tolerances than the other benches: with vddd at 0 V the run
-* stopped on 'timestep too small' near 1.3 V of supply, with the step capped
-* at the print step and at a quarter of it (failure note on the start-up run
-* stopped at the slow corner).
-.option abstol=1e-11 vntol=1e-7
+* Up to 100 Newton iterations a time step, where the other benches allow 10,
+* and the step capped at half the print step: with vddd absent the run
+* stopped on 'timestep too small' as the supply passed 1.3 V (failure note on
+* the power-up run stopped with vddd absent).
+.option itl4=100
 
 .control
 save outp outn xdut.xcore.d8 xdut.xcore.d7 xdut.xcore.d6 xdut.xcore.d5 xdut.xcore.d4 xdut.xcore.d3 xdut.xcore.d2 xdut.xcore.d1 xdut.xcore.d0
 let tstop = ramp + 200u
 let tstep = tstop / 2000
-tran $&tstep $&tstop 0 $&tstep
+let tmax = tstep / 2
+tran $&tstep $&tstop 0 $&tmax
 
 * outputs and the DAC's code at the end, or just before a late vddd comes
 let tread = tstop

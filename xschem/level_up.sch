@@ -63,27 +63,33 @@ C {lab_pin.sym} 1020 430 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 400 0 0 {name=l34 sig_type=std_logic lab=low}
 C {lab_pin.sym} 1020 400 0 1 {name=l35 sig_type=std_logic lab=vss}
 T {keeper: out low while vddd is absent} 1140 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MB1P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.68p as=0.68p pd=4.68u ps=4.68u}
-C {lab_pin.sym} 20 570 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 630 0 1 {name=l37 sig_type=std_logic lab=y}
-C {lab_pin.sym} -20 600 0 0 {name=l38 sig_type=std_logic lab=x}
-C {lab_pin.sym} 20 600 0 1 {name=l39 sig_type=std_logic lab=vdd}
-T {buffer} 140 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=MB1N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.34p as=0.34p pd=2.68u ps=2.68u}
-C {lab_pin.sym} 520 570 0 1 {name=l40 sig_type=std_logic lab=y}
-C {lab_pin.sym} 520 630 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MKI l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+C {lab_pin.sym} 20 570 0 1 {name=l36 sig_type=std_logic lab=inb}
+C {lab_pin.sym} 20 630 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 600 0 0 {name=l38 sig_type=std_logic lab=low}
+C {lab_pin.sym} 20 600 0 1 {name=l39 sig_type=std_logic lab=vss}
+T {holds inb, which floats while vddd is absent} 140 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 600 0 0 {name=MB1P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.68p as=0.68p pd=4.68u ps=4.68u}
+C {lab_pin.sym} 520 570 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 630 0 1 {name=l41 sig_type=std_logic lab=y}
 C {lab_pin.sym} 480 600 0 0 {name=l42 sig_type=std_logic lab=x}
-C {lab_pin.sym} 520 600 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 600 0 1 {name=l43 sig_type=std_logic lab=vdd}
 T {buffer} 640 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 600 0 0 {name=MB2P l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=1.36p pd=8.68u ps=8.68u}
-C {lab_pin.sym} 1020 570 0 1 {name=l44 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 630 0 1 {name=l45 sig_type=std_logic lab=out}
-C {lab_pin.sym} 980 600 0 0 {name=l46 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1020 600 0 1 {name=l47 sig_type=std_logic lab=vdd}
-T {drives the DAC switches} 1140 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MB2N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.68p as=0.68p pd=4.68u ps=4.68u}
-C {lab_pin.sym} 20 770 0 1 {name=l48 sig_type=std_logic lab=out}
-C {lab_pin.sym} 20 830 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=MB1N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+C {lab_pin.sym} 1020 570 0 1 {name=l44 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1020 630 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 600 0 0 {name=l46 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1020 600 0 1 {name=l47 sig_type=std_logic lab=vss}
+T {buffer} 1140 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MB2P l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=1.36p pd=8.68u ps=8.68u}
+C {lab_pin.sym} 20 770 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 830 0 1 {name=l49 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 800 0 0 {name=l50 sig_type=std_logic lab=y}
-C {lab_pin.sym} 20 800 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 800 0 1 {name=l51 sig_type=std_logic lab=vdd}
 T {drives the DAC switches} 140 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 800 0 0 {name=MB2N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.68p as=0.68p pd=4.68u ps=4.68u}
+C {lab_pin.sym} 520 770 0 1 {name=l52 sig_type=std_logic lab=out}
+C {lab_pin.sym} 520 830 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 800 0 0 {name=l54 sig_type=std_logic lab=y}
+C {lab_pin.sym} 520 800 0 1 {name=l55 sig_type=std_logic lab=vss}
+T {drives the DAC switches} 640 780 0 0 0.2 0.2 {}
