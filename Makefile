@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/gazalf.toml
 
 .PHONY: all netlist model unit rules-test signoff test sim-tt sim-vga range-change vga-alone sampling gain-change sweep-psrr sweep-codes offset-dac layout lvs-netlist extract layout-rules layout-plot crossings cells ci-time clean
-.PHONY: logic logic-lint logic-samples cosim cosim-check flow comparator comparator-crossings dcoc
+.PHONY: logic logic-lint logic-samples cosim cosim-check flow comparator comparator-crossings
 all: netlist
 
 netlist: $(NETLISTS)
@@ -228,11 +228,6 @@ cosim-check: build/cosim/dcoc
 
 flow:
 	flow/run.sh
-
-# one calibration of the whole filter with the logic's RTL through d_cosim,
-# at tt with nominal devices, settings 0 and 7 and both offset signs
-dcoc: netlist model extract cosim
-	signoff sim benches/dcoc.toml dcoc --corner tt --samples 0 $(SIM_JOBS) --out $(RUNS)/dcoc
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ Gazalf passband gain and stopband attenuation
 Vdd vdd 0 {vdd}
 Vsp sp 0 DC 1.65 AC 0.5
 Vsn sn 0 DC 1.65 AC -0.5
-Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 cal clk rst_n done vdd vddd 0 gazalf
+Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 vdd 0 gazalf
 
 .control
 save outp outn

@@ -4,7 +4,6 @@
 .include $ROOT/spice/biquad_q0707.spice
 .include $ROOT/spice/biquad_q0518.spice
 .include $ROOT/spice/gazalf.spice
-.include $ROOT/spice/dcoc_held.spice
 
 .param range=1 code=8 gain=0 tpins=1n pinramp=0
 .param bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
@@ -15,18 +14,6 @@
 
 * reference
 Vref vref 0 {vref}
-
-* Calibration pins on vddd: reset held low, no clock and no calibration.
-* With calibrate = 1, reset is released at 2 us and cal rises at 6 us, once
-* the logic has read it low; the calibration bench then runs the clock as a
-* digital source of its own. With vddd_late, vddd stays at 0 V in a transient
-* until then.
-.param calibrate=0 vddd_late=0
-Vvddd vddd 0 DC {vddd} PWL(0 {vddd * (vddd_late <= 0)} {max(vddd_late, 1n)} {vddd * (vddd_late <= 0)}
-+ {max(vddd_late, 1n) + 1u} {vddd})
-Vrst rst_n 0 DC 0 PWL(0 0 2u 0 2.01u {calibrate * vddd})
-Vcal cal 0 DC 0 PWL(0 0 6u 0 6.01u {calibrate * vddd})
-Vclk clk 0 0
 
 * range, code and gain pins through 1 k, at their level from t = 0, or ramped
 * with the supply (pinramp=1, tpins the ramp time)

@@ -7,7 +7,7 @@ Gazalf from power-up with a tone at a fifth of the cutoff
 Vdd vdd 0 PWL(0 0 {tramp} {vdd})
 Vsp sp 0 DC 1.65 SIN(1.65 0.05 {ftone} {tsettle})
 Vsn sn 0 DC 1.65 SIN(1.65 -0.05 {ftone} {tsettle})
-Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 cal clk rst_n done vdd vddd 0 gazalf
+Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 vdd 0 gazalf
 
 .control
 save outp outn

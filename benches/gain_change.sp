@@ -23,7 +23,7 @@ Vgain gain_drive 0 PWL(0 {low} {t1} {low} {t1+1n} {vdd} {t2} {vdd} {t2+1n} {low}
 Rgs2 gain_drive gain_step2 1k
 Rgs1 gain_drive gain_step1 1k
 Rgs0 gain_drive gain_step0 1k
-Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain_step2 gain_step1 gain_step0 cal clk rst_n done vdd vddd 0 gazalf
+Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain_step2 gain_step1 gain_step0 vdd 0 gazalf
 
 .control
 save outp outn gain_drive

@@ -23,9 +23,7 @@ Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 
 + o2p f2p o2n f2n cmo2 cmi2
 + o3p f3p o3n f3n cmo3 cmi3
 + f4p f4n cmo4 cmi4 cmo4a cmi4a
-+ bias_o bias_i servo_o servo_i vi_o vi_i lv_o lv_i
-+ cmp latch dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vddd gazalf_open
-Xlogic clk rst_n cal cmp done latch dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vddd 0 dcoc
++ bias_o bias_i servo_o servo_i vi_o vi_i lv_o lv_i gazalf_open
 
 * Each probe is a 0 V source from the driving side to the driven side and a
 * current source into the driving side. All are idle until the control block

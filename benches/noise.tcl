@@ -16,7 +16,7 @@ Vdiff diff 0 DC 0 AC 1
 Vcm cm 0 1.65
 Esp sp cm diff 0 0.5
 Esn sn cm diff 0 -0.5
-Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 cal clk rst_n done vdd vddd 0 gazalf
+Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 vdd 0 gazalf
 }
 # One deck a gain setting, the deck of setting 7 from the start point with the
 # VGA's decoder set for it

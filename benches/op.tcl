@@ -6,36 +6,19 @@ source [file join [file dirname [info script]] lib bench.tcl]
 # sel, sel_b or vtune), the VGA's gain switches, their decoder and its
 # inverters (gates on the gain pins, their buffered lines or the decoder's
 # lines) and the always-on switches beside Rin, the servo's replica and the
-# bias start-up, the drawn stage's dummies (drain on source), and the logic
-# cells of the offset calibration (the level shifters and the comparator,
-# whose devices are switches, idle or in reset while no calibration runs).
-set skip_cells {tune_dac range_driver level_up level_down comparator}
+# bias start-up, and the drawn stage's dummies (drain on source).
+set skip_cells {tune_dac range_driver}
 set skip_gates {sel sel_b vtune gain2 gain1 gain0 g2n g2b g1n g1b g0n g0b}
 foreach k {0 1 2 3 4 5 6 7} {
     lappend skip_gates d$k d${k}b
 }
-# In the offset DAC: its decoder's gates, the steering switches, the switch
-# beside the permanent unit, and the long always-on devices that bias its
-# reference amplifier.
-set skip_devices {tune_servo {xm20 xm21 xm22 xm23} bias {xm80 xm81 xm82} vga {xmwpn xmwpp xmwnn xmwnp}
-    offset_dac {xg* xmat* xmab* xmbt[0-9]* xmbb* xmbh xmbs*}}
-
-proc skipped {skip_devices cell name} {
-    if {[dict exists $skip_devices $cell]} {
-        foreach pattern [dict get $skip_devices $cell] {
-            if {[string match $pattern $name]} {
-                return 1
-            }
-        }
-    }
-    return 0
-}
+set skip_devices {tune_servo {xm20 xm21 xm22 xm23} bias {xm80 xm81 xm82} vga {xmwpn xmwpp xmwnn xmwnp}}
 
 set checked {}
 foreach device [gazalf::mos_devices [bench::subckts] gazalf xdut] {
     lassign $device path cell name drain gate source model
     if {$cell in $skip_cells || $gate in $skip_gates || $drain eq $source
-            || [skipped $skip_devices $cell $name]} {
+            || ([dict exists $skip_devices $cell] && $name in [dict get $skip_devices $cell])} {
         continue
     }
     lappend checked "@n.$path.n$model"

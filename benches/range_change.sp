@@ -15,7 +15,7 @@ Vsn sn 0 DC 1.65 SIN(1.65 {-vout_pp/4/gain_nom} {ftone})
 Vstep range_drive 0 PWL(0 {first*vdd} {tdown} {first*vdd} {tdown+1n} {middle*vdd}
 + {tup} {middle*vdd} {tup+1n} {last*vdd})
 Rstep range_drive range_step 1k
-Xdut inp inn outp outn vref range_step code3 code2 code1 code0 gain2 gain1 gain0 cal clk rst_n done vdd vddd 0 gazalf
+Xdut inp inn outp outn vref range_step code3 code2 code1 code0 gain2 gain1 gain0 vdd 0 gazalf
 
 .control
 save outp outn range_drive

@@ -14,7 +14,7 @@ Gazalf outputs sampled by a SAR ADC at 1 MS/s, against the plain 2 pF load
 Vdd vdd 0 {vdd}
 Vsp sp 0 DC 1.65 AC 0.5 SIN(1.65 {ain/2} {ftone})
 Vsn sn 0 DC 1.65 AC -0.5 SIN(1.65 {-ain/2} {ftone})
-Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 cal clk rst_n done vdd vddd 0 gazalf
+Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 vdd 0 gazalf
 
 * ADC sampling network, switched in by adc=1
 * Track for the first half of each period, then reset to 1.65 V. The switches

@@ -20,9 +20,7 @@ Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 
 + o2p o2p o2n o2n cm2 cm2
 + o3p o3p o3n o3n cm3 cm3
 + outp outn cm4 cm4 cm4a cm4a
-+ bl bl sl sl vl vl ll ll
-+ cmp latch dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vddd gazalf_open
-Xlogic clk rst_n cal cmp done latch dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vddd 0 dcoc
++ bl bl sl sl vl vl ll ll gazalf_open
 
 * Each probe is a 0 V source from the driving side to the driven side and a
 * current source into the driving side, idle until its run.

@@ -5,7 +5,7 @@ Gazalf idle supply current
 Vdd vdd 0 PWL(0 0 {tramp} {vdd})
 Vsp sp 0 1.65
 Vsn sn 0 1.65
-Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 cal clk rst_n done vdd vddd 0 gazalf
+Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 vdd 0 gazalf
 
 .control
 save Vdd#branch

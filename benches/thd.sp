@@ -6,7 +6,7 @@ Gazalf distortion at 1.6 Vpp differential output
 Vdd vdd 0 {vdd}
 Vsp sp 0 DC 1.65 AC 0.5 SIN(1.65 {ain/2} {ftone})
 Vsn sn 0 DC 1.65 AC -0.5 SIN(1.65 {-ain/2} {ftone})
-Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 cal clk rst_n done vdd vddd 0 gazalf
+Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 vdd 0 gazalf
 
 .control
 * The operating point is found once from scratch, and the deck is sourced

@@ -55,6 +55,9 @@ Pins
      - 3.3 V (3.0 V to 3.6 V) and ground
 
 The digital pins take 3.3 V CMOS levels. Nothing in the filter is clocked.
+The offset calibration's pins (cal, clk, rst_n, done and the 1.2 V supply
+vddd) are not in the top cell yet: its blocks are built and characterised
+alone, under Offset calibration.
 
 Tuning
 ------
@@ -958,6 +961,105 @@ Curves
    doc/results/sweep_codes.rst).
 
 The layout of stage 1 is shown above, under Drawn stage 1.
+
+Offset calibration
+------------------
+
+The calibration will cancel the filter's and the VGA's offsets at the
+output. Its blocks are built and meet their own benches, but they are not in
+the top cell: there they made every simulation of the whole filter 3.4 times
+as long and took the PSRR at 100 kHz to 64.07 dB, under the 65 dB held
+without them (CI run of d563bec; failure note on the calibration cells in
+the top). The text below describes the blocks as designed. A 9-bit current
+DAC (offset_dac) injects a differential current into the
+VGA's summing nodes, a clocked comparator reads the sign of the output, and
+the calibration logic (rtl/dcoc.sv) searches the code from the MSB. After
+each trial bit the logic waits 2 clocks for the VGA to settle, strobes the
+comparator 5 times 2 clocks apart and keeps the bit when most samples find
+the output negative. A calibration takes 102 clocks of 1 MHz from cal to
+done. The code is held until the next cal or rst_n. The logic and the
+comparator draw no static current outside it, and each up-shifter about
+60 nA.
+
+To calibrate, the input is held quiet (no signal, the source's offset as in
+use), the gain set, rst_n raised, then cal raised at least three clocks
+later, and done awaited. A change of the gain setting needs a new
+calibration. A range change moves no DC path, so one calibration serves both
+ranges.
+
+The DAC takes its code in two's complement, so that the all-low state
+that the level shifters' keepers hold while vddd is absent or late is zero
+correction. Its step is 3.40 nA at tt, 0.137 mV referred to the VGA's input
+and 1.54 mV at the output at setting 7. Its range is about 35 mV at the
+VGA's input, 12.4 mV at the filter's input.
+
+.. list-table:: Blocks of the calibration (schematics; figures from the runs named)
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Figure
+     - Value
+     - Run
+   * - DAC step, tt / slow / fast
+     - 3.41 / 3.12 / 3.76 nA
+     - make offset-dac on commit 1e07d2a
+   * - DAC DNL and largest major step with mismatch, 6 samples a corner
+     - -0.58 to +0.33 LSB, 1.30 LSB
+     - make offset-dac on commit 1e07d2a
+   * - DAC drift, -40 to 85 C and 3.0 to 3.6 V
+     - 0.47%
+     - make offset-dac on commit 1e07d2a
+   * - DAC current from vdd
+     - 2.2 to 2.7 uA
+     - make offset-dac on commit 1e07d2a
+   * - Comparator offset with mismatch, tt, 30 samples
+     - mean -0.136 mV, sigma 0.476 mV, worst 1.216 mV
+     - make comparator on commit 928192d
+   * - Comparator delay to its decision
+     - 39.9 to 45.6 ns
+     - make comparator on commit 928192d
+   * - Comparator input capacitance, clk low
+     - 0.61 pF per side
+     - make comparator on commit 928192d
+   * - Level shifter delay, up / down, worst corner
+     - 2.40 / 1.35 ns
+     - make cells on commit d563bec
+   * - Level shifters' vdd current, idle, 10 up-shifters
+     - about 0.6 uA
+     - make cells on commit d563bec
+   * - Logic: flip-flops, core area
+     - 40, 7264.9 um2 (cells 3639.7 um2)
+     - make flow on commit 57a81c6
+   * - Logic: worst setup and hold slack at 10 MHz, 5% derate
+     - 78.8 ns, 0.125 ns
+     - make flow on commit 57a81c6
+   * - Logic: residual with noise at setting 7, behavioural model
+     - 1.33 mV rms, 3.27 mV worst in 1000 calibrations
+     - make logic on commit 57a81c6
+
+The logic's residual with noise comes from its testbench, around a
+behavioural VGA, DAC and comparator with 1.7 mV rms of noise at the
+comparator at setting 7 (49.9 uV at the input times 31.6, with the VGA's
+own). A noiseless search ends between one DAC step below zero and zero: the
+permanent half step in the DAC makes code 0 exactly zero, but does not
+centre the residual.
+
+One calibration of the whole filter on transistors, with the cells in the
+top (commit d563bec), stage 1 extracted and the logic's RTL running inside
+ngspice (Verilator through d_cosim), at tt with nominal devices, setting 7
+and 10 mV at the input, ended at code -206 with 0.27 mV left at the output,
+done 102 us after cal. That was one run by hand of that commit's calibration
+deck with the logic built by Verilator in place of Icarus. It took 866 s,
+and the Icarus build stops on its rejected time steps, so the residual at
+every corner with mismatch, over temperature and in the other range, the
+timing picture and the seeded-noise run are not characterised
+(signoff/pending, and the failure note on the calibration transient through
+d_cosim).
+
+On the same commit, with vddd held at 0 V and with vddd 100 us after a 10 us
+supply ramp, the DAC sat at code 0 and the outputs at 1.6426 V (slow) and
+1.6451 V (fast) common mode, and the runs at tt stopped on a time step too
+small near 1.3 V of supply. The vddd current was not simulated.
 
 Limits of the characterisation
 ------------------------------

@@ -9,7 +9,8 @@ the plan's split of R3. L1 to L7 came from a review of the first landing,
 which ran its benches at the corners and crossings, with mismatch samples and
 operating-point decks. M1 and M2 came from a review of the plan for the gain
 steps, before the VGA was designed; M3 to M5 of that review belong to the
-offset calibration, which is not built yet, and stand in signoff/pending.
+offset calibration, whose blocks are built but not yet in the top
+(signoff/pending).
 V1 to V6 came from a review of the first VGA, with its supply split by block
 and its outputs run onto an ADC's sampling network, and P1 to P5 from a
 review of the plan for the drawn macro and power-down, of which only P3 is
@@ -228,6 +229,41 @@ is named.
      - trim (gain_trimmed_min) at every corner, and the model bench's
        ota_gain_in_place_23, whose stage 3 figure is read with the VGA in
        place (60.7 worst, stage 2 at fast)
+   * - M3
+     - Half a DAC step of 2.9 mV, 2 mV of comparator offset and 0.5 mV of
+       settling came to 5.4 mV at setting 7 before any margin, and a search
+       on the comparator's sign can end a whole step off.
+     - High
+     - The DAC has 9 bits over about 35 mV at the VGA's input, a step of
+       1.54 mV at the output at setting 7, with a permanent half step that
+       makes code 0 exactly zero. A search on the sign still ends up to a
+       step below zero: the half step does not centre the residual, which
+       would need a half step switched on by done. The comparator's offset
+       is 0.476 mV rms at tt.
+     - Not covered. The dcoc bench needs the cells in the top, which are
+       out of it again (signoff/pending); its one case at tt, setting 7, on
+       commit d563bec left 0.27 mV but took 866 s.
+   * - M4
+     - 1.6 mV rms of noise at the output at setting 7, with one decision a
+       bit, left about one calibration in seven more than 2.5 mV off.
+     - Medium
+     - Each bit is decided by the majority of 5 samples 2 clocks apart, 102
+       clocks a calibration.
+     - logic (logic_bench): 1.33 mV rms and 3.27 mV worst in 1000
+       calibrations with the noise in its model. The seeded-noise run of
+       the whole filter is not done (signoff/pending).
+   * - M5
+     - With vddd absent or late, the up-shifters' latches and the logic's
+       flip-flops hold arbitrary states: a full-scale code moves each output
+       by about 0.37 V at setting 7.
+     - High
+     - Each up-shifter has a detector of vddd and keepers on the 3.3 V side
+       that hold its output low, and the DAC takes two's complement, so
+       all-low is zero correction. rst_n asserts at once.
+     - The cell's bench (make cells) shows the keeper pulling a latch set
+       high back to 0 V. The whole filter's power-up runs need the cells in
+       the top (signoff/pending); on commit d563bec they held code 0 and the
+       common mode at slow and fast and stopped at tt.
    * - V1
      - tt, setting 0, one mismatch draw: supply to differential output
        -62.9 dB at 1 kHz against -75.3 dB at stage 3's output. The VGA's

@@ -9,7 +9,6 @@
 + o3p f3p o3n f3n cmo3 cmi3
 + f4p f4n cmo4 cmi4 cmo4a cmi4a
 + bias_o bias_i servo_o servo_i vi_o vi_i lv_o lv_i
-+ cmp latch dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vddd
 
 * references and tune
 Xbias vref vcm ib1 ib2 ib3 ib4 ib5 bias_o bias_i vdd vss bias
@@ -25,23 +24,6 @@ X3 o2p o2n o3p o3n f3p f3n cmo3 cmi3 vcm ib3 vtune sel sel_b vdd vss biquad_q051
 * gain steps, drives the output pins; sump/sumn are its summing nodes
 X4 o3p o3n outp outn f4p f4n cmo4 cmi4 cmo4a cmi4a vcm ib5 sump sumn gain2 gain1 gain0 vdd vss vga
 
-* offset calibration: the logic's 1.2 V pins come in through level shifters,
-* the DAC takes its code in two's complement into the VGA's summing nodes, and
-* the comparator reads the outputs
-Xup8 dac8 d8 vddd vdd vss level_up
-Xup7 dac7 d7 vddd vdd vss level_up
-Xup6 dac6 d6 vddd vdd vss level_up
-Xup5 dac5 d5 vddd vdd vss level_up
-Xup4 dac4 d4 vddd vdd vss level_up
-Xup3 dac3 d3 vddd vdd vss level_up
-Xup2 dac2 d2 vddd vdd vss level_up
-Xup1 dac1 d1 vddd vdd vss level_up
-Xup0 dac0 d0 vddd vdd vss level_up
-Xupl latch strobe vddd vdd vss level_up
-Xoff d8 d7 d6 d5 d4 d3 d2 d1 d0 vref sump sumn vdd vss offset_dac
-Xcmp outp outn strobe decision vdd vss comparator
-Xdown decision cmp vddd vdd vss level_down
-
 * wire loads of the long shared nets
 XCvtune vtune vss cparasitic C=150f
 XCvcm vcm vss cparasitic C=200f
@@ -53,17 +35,11 @@ XCib3 ib3 vss cparasitic C=50f
 XCib5 ib5 vss cparasitic C=50f
 .ends gazalf_open
 
-* The calibration logic is synthesised from rtl/dcoc.sv. A simulation gives it
-* a view of its own: held in reset (spice/dcoc_held.spice) or the RTL run
-* through d_cosim (spice/dcoc_cosim.spice).
-.subckt gazalf inp inn outp outn vref range code3 code2 code1 code0 gain2 gain1 gain0
-+ cal clk rst_n done vdd vddd vss
+.subckt gazalf inp inn outp outn vref range code3 code2 code1 code0 gain2 gain1 gain0 vdd vss
 Xcore inp inn outp outn vref range code3 code2 code1 code0 gain2 gain1 gain0 vdd vss
 + o1p o1p o1n o1n cm1 cm1
 + o2p o2p o2n o2n cm2 cm2
 + o3p o3p o3n o3n cm3 cm3
 + outp outn cm4 cm4 cm4a cm4a
-+ bl bl sl sl vl vl ll ll
-+ cmp latch dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vddd gazalf_open
-Xlogic clk rst_n cal cmp done latch dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vddd vss dcoc
++ bl bl sl sl vl vl ll ll gazalf_open
 .ends gazalf

@@ -13,9 +13,6 @@ namespace eval bench {
     variable nodeset {}
     # open ngspice sessions: name to pipe and log
     variable sessions {}
-    # view of the calibration logic in the decks: held (in reset, or at a
-    # held code) or cosim (the RTL through d_cosim)
-    variable logic held
 }
 
 proc bench::read_file {path} {
@@ -38,7 +35,6 @@ proc bench::header {temp} {
 # such as a drawn stage from its extraction
 proc bench::fixture {} {
     variable root
-    variable logic
     set netlist [string tolower [read_file $::env(SIGNOFF_NETLIST)]]
     set text {}
     foreach line [split [read_file [file join $root benches fixture.spice]] \n] {
@@ -46,34 +42,9 @@ proc bench::fixture {} {
                 && [regexp -line "^\\.subckt $cell\\s" $netlist]} {
             continue
         }
-        if {$logic eq "cosim"} {
-            if {$line eq {.include $ROOT/spice/dcoc_held.spice}} {
-                set line ".include [cosim_view]"
-            } elseif {$line eq {Vclk clk 0 0}} {
-                # the 1 MHz clock as digital events, rising at 0.5 us
-                set line "Vclock_control clock_control 0 1\nAclock clock_control clk clock\n"
-                append line ".model clock d_osc cntl_array=\[0 2\] freq_array=\[1e6 1e6\] duty_cycle=0.5 init_phase=180"
-            }
-        }
         lappend text [string map [list {$ROOT} $root] $line]
     }
     return [join $text \n]
-}
-
-# The logic's d_cosim view, with the path of the compiled design filled in,
-# written beside the case's decks
-proc bench::cosim_view {} {
-    variable root
-    variable dir
-    set design [file join $root build cosim dcoc]
-    if {![file isfile $design]} {
-        error "bench: no compiled design at $design (make cosim)"
-    }
-    set path [file join $dir dcoc_cosim.spice]
-    set f [open $path w]
-    puts $f [string map [list {$ROOT} $root] [read_file [file join $root spice dcoc_cosim.spice]]]
-    close $f
-    return $path
 }
 
 # Every subcircuit that a deck of this bench sees
@@ -255,7 +226,7 @@ proc bench::signal_lines {} {
 Vdd vdd 0 {vdd}
 Vsp sp 0 DC 1.65 AC 0.5
 Vsn sn 0 DC 1.65 AC -0.5
-Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 cal clk rst_n done vdd vddd 0 gazalf
+Xdut inp inn outp outn vref range_pin code3 code2 code1 code0 gain2 gain1 gain0 vdd 0 gazalf
 }
 }
 

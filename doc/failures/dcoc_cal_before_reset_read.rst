@@ -13,5 +13,6 @@ Cause
   3.5 us, cal was high by the first edge that sampled it.
 
 Fix
-  The fixture raises cal at 6 us, once the logic has read it low. The
-  datasheet asks for cal to rise at least three clocks after rst_n.
+  The fixture of commit d563bec raised cal at 6 us, once the logic had read
+  it low. The datasheet asks for cal to rise at least three clocks after
+  rst_n.

@@ -16,7 +16,9 @@ Cause
   rejected.
 
 Fix
-  The fixture holds clk at 0 V as a plain source. The calibration bench
-  drives clk with a digital oscillator (d_osc), so the clock's edges are
-  events of the logic alone, and the logic's view takes clk as a digital
-  node. The same transient with no calibration then took 507 points.
+  In the calibration bench of commit d563bec the fixture held clk at 0 V as
+  a plain source, and the calibration bench drove clk with a digital
+  oscillator (d_osc), so the clock's edges were events of the logic alone.
+  The same transient with no calibration then took 507 points. The bench
+  left the tree with the calibration cells (failure note on the calibration
+  cells in the top).

@@ -69,7 +69,11 @@ rows below the line are the project's own.
 | VGA step against 3 dB, 6 samples | at most 0.2 dB | 0.032 dB | slow, 500 kHz, sample 2 |
 | Cutoff shift over the gain settings | at most 2% | 0.31% | fast, 500 kHz |
 | THD at gain setting 7 | at most -60 dBc | -108.8 dBc | slow, 500 kHz |
-| Offset calibration rows (dcoc_residual, logic and flow) | | not built | signoff/pending |
+| Calibration logic, failed checks of its testbench | 0 | 0 | Icarus |
+| Calibration logic, unknown outputs after reset | 0 | 0 | Icarus |
+| Calibration logic through the stock flow: violations | 0 | 0 | slow and fast libraries |
+| Calibration logic: setup / hold slack at 10 MHz, 5% derate | at least 0 ns | 78.84 / 0.125 ns | slow / fast |
+| Residual output offset after calibration (dcoc_residual) | at most 5 mV | not measured | signoff/pending |
 | Gain at the trimmed code, -40 to 85 C | 8.5 to 9.5 dB | 8.591 / 9.174 dB | fast, 500 kHz / slow, 100 kHz |
 | Saturation margin, codes 0, 8, 15 | at least 0.1 V | 0.110 V | fast |
 | THD at code 0, slow, 6 samples | at most -60 dBc | -64.82 dBc | 500 kHz, sample 5 |
@@ -80,17 +84,26 @@ rows below the line are the project's own.
 | PSRR at 100 kHz with the VGA, 12 samples | at least 65 dB | 65.25 dB | slow, 100 kHz, sample 1 |
 | Drawn stage 1, extracted, phase margin | at least 45 deg | 62.15 deg | slow, 100 kHz |
 
-signoff/gazalf.toml ended SIGNOFF OPEN: every row of the filter and the VGA
-is met, and only the six rows of the offset calibration, which is not built
-yet, are open, on the pending list. signoff/biquad_q1932.toml ended SIGNOFF
-OPEN on the kit's recommended chip-wide MIM area alone (MIM.gR, in
-signoff/pending). Neither is a sign-off. The planted faults were caught (the
-faults check passed in both). That run's `.ci/run` took 6731 s (112
-minutes) of CPU time, over the 100 CPU-minutes that CI aims at. The CI run
-of commit d90df2e, with the benches shortened and the circuits unchanged,
-gave the same verdicts and every figure of the table above to the digits
-printed, and took 715 s of wall time and 4408 s (73 minutes) of CPU time,
-user and system, on 8 cores (doc/results/ci_time.rst). The gain stays
+signoff/gazalf.toml ended SIGNOFF OPEN in the CI run of 5a92a7c: every row
+of the filter and the VGA was met, and only the rows of the offset
+calibration, which was not built then, were open. signoff/biquad_q1932.toml
+ended SIGNOFF OPEN on the kit's recommended chip-wide MIM area alone
+(MIM.gR, in signoff/pending). Neither is a sign-off. The planted faults were
+caught (the faults check passed in both). That run's `.ci/run` took 6731 s
+(112 minutes) of CPU time, over the 100 CPU-minutes that CI aims at. The CI
+run of commit d90df2e, with the benches shortened and the circuits
+unchanged, gave the same verdicts and every figure of the table above to
+the digits printed, and took 715 s of wall time and 4408 s (73 minutes) of
+CPU time, user and system, on 8 cores (doc/results/ci_time.rst).
+
+The offset calibration's blocks are built: the logic (rtl/dcoc.sv) with its
+testbench, reset test and flow in CI, and the offset DAC, the comparator and
+the level shifters, each on its own bench outside CI (make offset-dac, make
+comparator, make cells). The figures of the logic's rows above come from
+``make logic`` and ``make flow`` on commit 57a81c6. In the top the cells
+made every whole-filter run 3.4 times as long and took the PSRR under its
+65 dB, so they are not in it yet, and the residual offset after a
+calibration of the whole filter is not measured (signoff/pending). The gain stays
 0.13 dB inside its limits at mid code with mismatch and 0.05 dB at the
 trimmed code, short of the 0.15 dB aimed at after the VGA's repairs
 (signoff/pending). doc/datasheet.rst gives the pins, the operation, every
@@ -147,9 +160,18 @@ its switches' share of each resistor in doc/results/vga_alone.rst.
 `make offset-dac` runs the offset DAC alone over all 512 codes at tt, slow
 and fast, nominal and on six mismatch samples at each, with its power-up,
 and records doc/results/offset_dac.rst (24 runs, about 11 CPU-minutes; RUNS
-and JOBS as above).
+and JOBS as above). `make comparator` runs the comparator alone (decisions,
+delay, kickback, current, and its offset on 30 mismatch samples at tt and 6
+at slow and fast) and records doc/results/comparator.rst, and
+`make comparator-crossings` the same at the crossings. `make cells` runs the
+level shifters alone at tt, slow and fast (doc/results/level_shift.rst).
 `make crossings` runs trim, stab and op at the crossings of the corners
-(benches/crossings.toml). These nine stay outside CI. The plots are drawn
+(benches/crossings.toml). These stay outside CI. In CI, `make logic` runs
+the calibration logic's testbench and reset test in Icarus and `make flow`
+takes it through the stock OpenROAD flow (doc/results/logic.rst); outside
+CI, `make logic-lint` runs Verilator's lint, `make logic-samples` the
+testbench at other sample counts, and `make cosim-check` the logic inside
+ngspice through d_cosim against a behavioural filter. The plots are drawn
 with KLayout, through its Python module in `$PYTHON_EXE` (by default
 /opt/eda/bin/python).
 
