@@ -2,8 +2,8 @@ Power-up run stopped with vddd absent
 =====================================
 
 Seen
-  The powerup bench ramps vdd in 10 us with vddd held at 0 V, or with vddd
-  100 us late, and reads the outputs and the DAC's code. With the offset DAC
+  The powerup bench of commit d563bec ramped vdd in 10 us with vddd held at 0 V, or with vddd
+  100 us late, and read the outputs and the DAC's code. With the offset DAC
   in place the transient stopped on 'timestep too small' as the supply
   passed 1.3 V (4 us into the ramp). With the DAC replaced by an empty cell
   it ran. The startup bench, with vddd present, ran at every corner.

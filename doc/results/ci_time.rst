@@ -3,7 +3,7 @@
 Simulator time of the sign-off benches
 ======================================
 
-Run: ``.ci/run`` on commit d90df2e, 2026-12-25.
+Run: ``.ci/run`` on commit 2b553e8, 2026-12-25.
 
 No run records its CPU time, so the seconds below are wall time: for each
 run, from the first file written in its folder to the last, to the whole
@@ -14,19 +14,21 @@ run's CPU time.
 .. csv-table::
    :header: Bench, Runs, Seconds, Seconds a run
 
-   psrr, 72, 852, 11.8
-   vga, 42, 800, 19.0
-   trim, 42, 664, 15.8
-   thd, 36, 617, 17.1
-   stab, 9, 231, 25.7
-   model, 6, 225, 37.5
-   func, 6, 138, 23.0
-   startup, 6, 115, 19.2
-   noise, 6, 81, 13.5
-   op, 3, 51, 17.0
-   ac, 6, 40, 6.7
-   supply, 2, 36, 18.0
-   Total, 236, 3850,
+   vga, 42, 1155, 27.5
+   psrr, 72, 1102, 15.3
+   thd, 36, 998, 27.7
+   trim, 42, 762, 18.1
+   model, 6, 328, 54.7
+   stab, 9, 312, 34.7
+   func, 6, 251, 41.8
+   startup, 6, 200, 33.3
+   noise, 6, 131, 21.8
+   flow, 1, 108, 108.0
+   supply, 2, 74, 37.0
+   op, 3, 73, 24.3
+   ac, 6, 35, 5.8
+   logic, 1, 6, 6.0
+   Total, 238, 5535,
 
 .. Kept by hand below. benches/ci_time.tcl carries this part over unchanged.
 
@@ -173,3 +175,27 @@ pm_bias because their operating points, solved again from a start point
 with fewer nodesets, differ within ngspice's tolerances. The comparison was
 made by a script outside the project on the two runs' report.json and
 values.csv.
+
+With the calibration logic
+--------------------------
+
+The table at the top is the CI run of commit 2b553e8, which adds the
+calibration logic's testbench and reset test (logic) and its flow (flow) to
+the sign-off and leaves every circuit as in d90df2e. Its ``.ci/run`` printed
+6354 s of CPU time (106 minutes) and 1079 s of wall time on 8 cores, over
+the 100 CPU-minutes that CI aims at, and about 53 minutes on 2 cores.
+
+The machine was slower in that run than in the run of d90df2e. The
+operating point of one psrr start deck (slow, 100 kHz, sample 1 of the run
+of 5a92a7c, ngspice alone on one core) took 5.37 s of user time before the
+run of d90df2e and 8.11 s just after the run of 2b553e8, and the func bench
+at fast, run alone on two cores just after it, took 48.0 s a case on the
+tree of d90df2e and 46.1 s on 2b553e8, against 28.7 s in the morning. At
+the morning's speed the benches above would come to some 3,700 s and the
+run to about 73 CPU-minutes, as in d90df2e with the logic's 114 s and its
+flow's 154 s of CPU time added. That is an estimate, not a run.
+
+The offset calibration's cells, put into the top in commit d563bec, made
+every whole-filter run some 3.4 times as long (13,210 s of benches in its CI
+run, stopped before the faults check), and left the top again (failure note
+on the calibration cells in the top).

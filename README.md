@@ -94,7 +94,12 @@ caught (the faults check passed in both). That run's `.ci/run` took 6731 s
 run of commit d90df2e, with the benches shortened and the circuits
 unchanged, gave the same verdicts and every figure of the table above to
 the digits printed, and took 715 s of wall time and 4408 s (73 minutes) of
-CPU time, user and system, on 8 cores (doc/results/ci_time.rst).
+CPU time, user and system, on 8 cores. The CI run of 2b553e8, with the
+calibration logic's rows added, ended SIGNOFF OPEN on dcoc_residual alone
+(signoff/pending), with every other row met and the three planted faults
+caught, in 1079 s and 6354 s (106 CPU-minutes) on a machine that ran the
+same decks about 1.5 times slower than in the run of d90df2e
+(doc/results/ci_time.rst).
 
 The offset calibration's blocks are built: the logic (rtl/dcoc.sv) with its
 testbench, reset test and flow in CI, and the offset DAC, the comparator and
