@@ -194,7 +194,7 @@ uses and runs `make test`.
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells: ota, bias, tune_dac, tune_servo, range_driver, vga, level_up, level_down, offset_dac, comparator, and xschem/vga.tcl, xschem/offset_dac.tcl and xschem/comparator.tcl, which type out vga.sch, offset_dac.sch and comparator.sch |
+| xschem/ | leaf cells: ota, bias, tune_dac, tune_servo, range_driver, vga, level_up, level_down, offset_dac, comparator, and xschem/vga.tcl, xschem/offset_dac.tcl and xschem/comparator.tcl, which type out vga.sch, offset_dac.sch and comparator.sch through xschem/table.tcl |
 | spice/ | the three biquads and the top cell gazalf |
 | model/ | the Verilog-A OTA, tune PMOS and tune gate, the model's top cell with the VGA, and the script that writes its stages |
 | layout/ | the Magic script that draws biquad_q1932, its KLayout helpers, the finger merge of its extraction and the rule script |
