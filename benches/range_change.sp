@@ -22,7 +22,8 @@ save outp outn range_drive
 
 * The run starts from the operating point, so the bias is settled at t = 0 and
 * 100 us (16 time constants of the slowest 100 kHz pole) clear the tone's onset.
-* 500 kHz, down to 100 kHz at tdown, back up at tup
+* 500 kHz, down to 100 kHz at tdown, back up at tup; both fall on rising zero
+* crossings of the input tone, whose period is 100 us
 tran $&tmax $&tend 0 $&tmax
 write range_switch.raw v(outp) v(outn) v(range_drive)
 

@@ -20,9 +20,10 @@ puts $f "Settling after a range change on transistors\n=========================
 puts $f "Run: ``$command`` on commit $::env(GAZALF_COMMIT), [clock format [clock seconds] -format %Y-%m-%d -gmt 1].\n"
 puts $f "The tt corner at code 8 and gain setting 0, with a 10 kHz tone of"
 puts $f [format "%.2f Vpp differential at the output. The range pin steps from the 500 kHz range" $value(vout_vpp)]
-puts $f "to the 100 kHz range and back 100 us later. The error is the differential"
-puts $f "output against a run held at the new range, and settling is counted from the"
-puts $f "switch to the last time the error leaves the band of 1% or 0.1% of 1.6 V."
+puts $f "to the 100 kHz range and back 100 us later, each switch on a rising zero"
+puts $f "crossing of the input tone. The error is the differential output against a"
+puts $f "run held at the new range, and settling is counted from the switch to the"
+puts $f "last time the error leaves the band of 1% or 0.1% of 1.6 V."
 puts $f "The common mode is taken against its mean over the 10 us before the switch.\n"
 puts $f ".. csv-table::\n   :header: Switch, Largest error (mV), Settling to 1% (us), Settling to 0.1% (us), Common-mode excursion (mV)\n"
 foreach direction {down up} name {{500 kHz to 100 kHz} {100 kHz to 500 kHz}} {

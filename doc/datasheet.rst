@@ -135,7 +135,8 @@ change only switches the C1 and C2 banks in or out through their
 transmission gates. A bank that is switched out is shorted across its plates
 by its keeper, so it holds no charge when it is switched back in. With a
 10 kHz tone of 0.81 Vpp at the output, at tt, code 8 and gain setting 0,
-the output settles as below (``make range-change``, record
+the output settles as below when the switch falls on a rising zero crossing
+of the input tone (``make range-change``, record
 doc/results/range_change.rst). The error is the differential output against
 a run held at the new range, and the common-mode excursion is taken against
 its mean before the switch.
@@ -159,9 +160,12 @@ its mean before the switch.
      - 3.2 us
      - 0.29 mV
 
-The slower settling into the 100 kHz range is the filter's own step
-response at the lower cutoff. A converter should discard about 16 us of
-samples after switching down and 3 us after switching up.
+When the banks switch in, each shares the charge of its C1 or C2, so the
+error starts from most of the signal held at that instant and then settles
+with the filter's own step response at the new cutoff. A switch into the
+100 kHz range at other phases of the tone fails the figures of this table,
+and the switch out of it is recorded at the zero crossing alone, so the
+table is no bound on the samples that a converter must discard.
 
 Characteristics
 ---------------

@@ -151,7 +151,8 @@ the typical corner (the psrr bench of the sign-off reads 100 kHz alone) and reco
 doc/plots/psrr.png. `make sim-vga` runs the response at the eight gain
 settings at tt and records doc/results/vga_gain.rst and doc/plots/vga.png.
 `make range-change` switches the range pin both ways with a tone running at
-tt and records the settling in doc/results/range_change.rst.
+tt, each switch on a rising zero crossing of the tone, and records the
+settling in doc/results/range_change.rst.
 `make sampling` samples the outputs with a SAR ADC's switched 2 pF at
 1 MS/s, beside the plain 2 pF load, at gain settings 0 and 7 in both ranges
 at tt, and records doc/results/sampling.rst. `make gain-change` steps the
