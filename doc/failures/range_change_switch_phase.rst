@@ -15,7 +15,8 @@ Seen
   with a 10 ns edge on the range pin, the largest error was 230 to 272 mV,
   the settling 11.6 to 17.2 us to 1% and 22.8 to 28.6 us to 0.1%, and half
   the time step changed nothing. At the zero crossing the same set-up gave
-  144.6 mV, 5.9 us, 16.0 us and 0.27 mV, the table's figures.
+  144.6 mV, 5.9 us, 16.0 us and 0.27 mV, within 0.3 mV, 0.1 us and 0.01 mV
+  of the table.
 
 Cause
   A bank (4 C) that its keeper held discharged shares the charge of its 1 C
